@@ -1,0 +1,43 @@
+# Pewcap build and checks
+
+PYTHON ?= python3
+BUILD := build
+COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
+RTL := rtl/pewcap_cal.sv rtl/pewcap_cal_cosim.v
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim lint unit run signoff test clean
+
+all: cosim
+
+# Build the calibration logic for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@echo "building $@ with Verilator"
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
+	test -f $@
+
+lint:
+	@echo "linting the calibration logic"
+	verilator --lint-only -Wall rtl/pewcap_cal.sv
+
+unit:
+	@echo "running the unit tests"
+	$(PYTHON) -m unittest discover -s tests -v
+
+# Run the whole circuit at typical by hand: calibration, then a 12 pF sensor
+run: $(COSIM)
+	tools/run_bench.sh calibration tt 1.2 27
+
+# Judge every configuration; only SIGNOFF PASS on the last line is signed off
+signoff: $(COSIM)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: lint cosim unit signoff
+
+clean:
+	rm -rf $(BUILD)

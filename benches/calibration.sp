@@ -1,0 +1,65 @@
+Pewcap start-up calibration with its logic
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2 ibias=5u vthr=0.4 rsensor=1k cpin=2p csensor=12p fclk=100e6
+.include $ROOT/benches/fixture.spice
+.option method=gear reltol=1e-4
+
+* Power up over 1 us. The operating point at full supply is the oscillator's
+* unstable balance, which a noiseless transient never leaves.
+vdd vdd 0 pwl 0 0 1u {vdd}
+
+* Clock with 100 ps edges, and reset released at 2.5 us
+vclock clock 0 pulse 0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk}
+vreset reset 0 pwl 0 0 2.5u 0 2.5001u {vdd}
+
+* Logic inputs: clock, reset, the pad side of osc, and sense
+aclock [clock reset osc_pad] [clock_d reset_d osc_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* Raise sense 2.5 us after cal_done, once the reference period is measured
+asense done_d sense_d sense_delay
+.model sense_delay d_buffer rise_delay=2.5u fall_delay=10p
+
+alogic [clock_d reset_d osc_d sense_d] [done_d select_d code5_d code4_d code3_d code2_d code1_d code0_d] calibration
+.model calibration d_cosim simulation="$ROOT/build/cosim/pewcap_cal_cosim.so"
+
+* Logic outputs to the stdcell drivers, and cal_done to a node for timing
+adrive [select_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] [select_source code5_source code4_source code3_source code2_source code1_source code0_source done] to_drivers
+.model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+.control
+set num_threads=1
+save v(osc) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
+tran 1n 36u 0 2n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+
+* Reference period at the reset code, which holds through the first trial
+meas tran untrimmed_first when v(osc)=$&half rise=1 td=1.2u
+meas tran untrimmed_last when v(osc)=$&half rise=3 td=1.2u
+let untrimmed_ns = (untrimmed_last - untrimmed_first) / 2 * 1e9
+
+* Calibration time from reset release
+meas tran done_at when v(done)=$&half rise=1
+let cal_time_us = (done_at - 2.5e-6) * 1e6
+
+* Reference period after calibration, past the first partial period
+meas tran held_first when v(osc)=$&half rise=2 td=$&done_at
+meas tran held_last when v(osc)=$&half rise=4 td=$&done_at
+let period_ns = (held_last - held_first) / 2 * 1e9
+
+* Sensor period once sense selects it
+let sensed_at = done_at + 2.5e-6
+meas tran sensor_first when v(osc)=$&half rise=3 td=$&sensed_at
+meas tran sensor_last when v(osc)=$&half rise=5 td=$&sensed_at
+let sensor_period_ns = (sensor_last - sensor_first) / 2 * 1e9
+
+* Held code, read at the analog pins
+let end = length(v(vdd)) - 1
+let code = (v(trim5)[end] gt half) * 32 + (v(trim4)[end] gt half) * 16 + (v(trim3)[end] gt half) * 8
+let code = code + (v(trim2)[end] gt half) * 4 + (v(trim1)[end] gt half) * 2 + (v(trim0)[end] gt half)
+print untrimmed_ns cal_time_us period_ns sensor_period_ns code
+.endc
+.end

@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# Run one bench at one corner, outside sign-off
+#
+# usage: tools/run_bench.sh BENCH PROCESS VDD TEMP [CAP [RES [NAME=VALUE ...]]]
+# for example: tools/run_bench.sh calibration ff 1.08 85 wcs bcs
+set -euo pipefail
+
+if [ "$#" -lt 4 ]; then
+    sed -n 4,5p "$0" | cut -c3-
+    exit 2
+fi
+bench=$1 process=$2 vdd=$3 temp=$4 cap=${5:-typ} res=${6:-typ}
+shift $(( $# < 6 ? $# : 6 ))
+root=$(cd "$(dirname "$0")/.." && pwd)
+pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+deck=$root/benches/$bench.sp
+test -f "$deck" || { echo "run_bench: no deck $deck"; exit 1; }
+
+# Name the folder after the corner and every changed parameter
+label="${process}_${vdd}V_${temp}C_cap${cap}_res${res}"
+for setting in "$@"; do label="${label}_${setting//=/}"; done
+folder=$root/build/benches/$bench/$label
+rm -rf "$folder"
+mkdir -p "$folder"
+echo "run_bench: $bench at $label in $folder"
+
+# Write ngspice's start-up file
+cat > "$folder/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+$(for model in "$pdk"/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $model"; done)
+setcs sourcepath = ( \$sourcepath $pdk/libs.tech/ngspice/models $pdk/libs.ref/sg13g2_stdcell/spice )
+INIT
+
+# Swap the corner's models in, and set its supply, temperature and parameters last
+{
+    sed -e "s|\$ROOT|$root|g" -e "s|mos_tt\$|mos_$process|" -e "s|cap_typ\$|cap_$cap|" -e "s|res_typ\$|res_$res|" \
+        -e '/^\.end$/d' "$deck"
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+    for setting in "$@"; do echo ".param $setting"; done
+    echo ".end"
+} > "$folder/$bench.sp"
+
+cd "$folder"
+export ROOT="$root"
+ngspice -b "$bench.sp" > run.log 2>&1 || { tail -n 30 run.log; echo "run_bench: ngspice failed"; exit 1; }
+if grep -qE '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' run.log; then
+    grep -E '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' run.log | head -n 5
+    echo "run_bench: ngspice reported an error"
+    exit 1
+fi
+
+# Print the figures, and fit the periods of the linearity bench
+grep -E '^[a-z_0-9]+ += +[-+0-9.eE]+$' run.log || true
+if [ -f periods.txt ]; then
+    python3 "$root/tools/linearity.py" periods.txt
+fi
