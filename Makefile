@@ -6,7 +6,7 @@ COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
 RTL := rtl/pewcap_cal.sv rtl/pewcap_cal_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit run signoff test clean
+.PHONY: all cosim lint unit run crossings signoff test clean
 
 all: cosim
 
@@ -32,9 +32,21 @@ unit:
 run: $(COSIM)
 	tools/run_bench.sh calibration tt 1.2 27
 
+# Run the shortest benches at the crossings of the ranges, outside CI (about 20 minutes)
+crossings: $(COSIM)
+	tools/run_bench.sh hysteresis ss 1.08 -20 bcs bcs
+	tools/run_bench.sh hysteresis ff 1.08 85 wcs wcs
+	tools/run_bench.sh power ss 1.08 -20 bcs bcs
+	tools/run_bench.sh power ff 1.08 85 wcs wcs
+	tools/run_bench.sh calibration ss 1.08 -20 bcs
+	tools/run_bench.sh calibration ff 1.08 85 wcs
+	tools/run_bench.sh linearity ff 1.08 85 wcs typ code=63
+
 # Judge every configuration; only SIGNOFF PASS on the last line is signed off
 signoff: $(COSIM)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: lint cosim unit signoff

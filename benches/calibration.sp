@@ -5,7 +5,7 @@ Pewcap start-up calibration with its logic
 .lib cornerRES.lib res_typ
 .param vdd=1.2 ibias=5u vthr=0.4 rsensor=1k cpin=2p csensor=12p fclk=100e6
 .include $ROOT/benches/fixture.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * Power up over 1 us. The operating point at full supply is the oscillator's
 * unstable balance, which a noiseless transient never leaves.
@@ -23,8 +23,12 @@ aclock [clock reset osc_pad] [clock_d reset_d osc_d] to_logic
 asense done_d sense_d sense_delay
 .model sense_delay d_buffer rise_delay=2.5u fall_delay=10p
 
+* Hold the logic's outputs 2.5 ns, longer than the 2 ns maximum step. An output
+* change then never lies more than the delay behind the end of a step, so
+* d_cosim never cuts a step back. With the 1 ns default the time step collapsed
+* at two corners.
 alogic [clock_d reset_d osc_d sense_d] [done_d select_d code5_d code4_d code3_d code2_d code1_d code0_d] calibration
-.model calibration d_cosim simulation="$ROOT/build/cosim/pewcap_cal_cosim.so"
+.model calibration d_cosim simulation="$ROOT/build/cosim/pewcap_cal_cosim.so" delay=2.5n
 
 * Logic outputs to the stdcell drivers, and cal_done to a node for timing
 adrive [select_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] [select_source code5_source code4_source code3_source code2_source code1_source code0_source done] to_drivers
@@ -36,9 +40,10 @@ save v(osc) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 36u 0 2n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* Reference period at the reset code, which holds through the first trial
-meas tran untrimmed_first when v(osc)=$&half rise=1 td=1.2u
-meas tran untrimmed_last when v(osc)=$&half rise=3 td=1.2u
+* Reference period at the reset code, which holds through the first trial.
+* Take it after reset release, since the bias is still settling before 2 us.
+meas tran untrimmed_first when v(osc)=$&half rise=1 td=2.5u
+meas tran untrimmed_last when v(osc)=$&half rise=3 td=2.5u
 let untrimmed_ns = (untrimmed_last - untrimmed_first) / 2 * 1e9
 
 * Calibration time from reset release

@@ -7,7 +7,7 @@ Pewcap comparator window from a DC sweep
 .include $ROOT/cells/pewcap.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/static_code.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 vdd vdd 0 {vdd}
 ibias vdd ibias {ibias}

@@ -7,7 +7,7 @@ Pewcap period against sensor capacitance
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/static_code.spice
 .param use_reference=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * Power up over 1 us. The operating point at full supply is the oscillator's
 * unstable balance, which a noiseless transient never leaves.
@@ -31,7 +31,7 @@ while index < 11
   let estimate = 80e-9 * (capacitance / 1e-12 + 2.3)
   let settle = 2e-6 + 2 * estimate
   let stop = settle + 4.5 * estimate
-  let step = estimate / 400
+  let step = 0.5e-9
   tran $&step $&stop 0 $&step
 
   * Average three whole periods after the start

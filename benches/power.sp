@@ -6,7 +6,7 @@ Pewcap supply power on the reference
 .param vdd=1.2 ibias=5u vthr=0.4 rsensor=1k cpin=2p csensor=12p
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/static_code.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * Power up over 1 us. The operating point at full supply is the oscillator's
 * unstable balance, which a noiseless transient never leaves.

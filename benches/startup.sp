@@ -6,7 +6,7 @@ Pewcap start-up from a supply ramp
 .param vdd=1.2 ibias=5u vthr=0.4 rsensor=1k cpin=2p csensor=12p
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/static_code.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * Ramp the supply over 1 us from 0 V
 vdd vdd 0 pwl 0 0 1u {vdd}

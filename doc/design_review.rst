@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked each case by hand and ran no simulation. The table keeps each failing case they could show, its severity, the fix taken into the plan, and the test or run that covers it. A run that is still to come names the part of the design that will bring it.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked from the requirements and the plan alone. They worked each case by hand and ran no simulation. The table keeps each failing case they could show, its severity, the fix taken into the plan, and the test or run that covers it. A run that is still to come names the part of the design that will bring it. A second reading of the plan and the requirements, also without simulation, added the last case, which was then run on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - The trim range was centred on an ideal 400 ns. With Cint and the comparator delay, code 32 gives 430 to 450 ns at typical and about 545 ns at 85 C with the cap_cmim at wcs, beyond what code 63 can pull back.
      - serious
      - Inom is set so that code 32 gives about 385 ns at typical, in the middle of the 260 to 540 ns capture range.
-     - The spread row (calibration.untrimmed_ns) at every corner, and the calibration bench run by hand at ff, 85 C, 1.08 V with the cap_cmim at wcs and at ss, -20 C, 1.08 V with it at bcs. See the crossing runs in the verification notes.
+     - The spread row (calibration.untrimmed_ns) at every corner, and the calibration bench run by hand at ff, 85 C, 1.08 V with the cap_cmim at wcs and at ss, -20 C, 1.08 V with it at bcs. See the crossing runs below.
    * - The final choice measured code c + 1, which wraps from 63 to 0 and could overflow the count.
      - serious
      - The logic keeps the counts of the last kept and the last dropped trial (codes c and c + 1) and ends on the one nearer to 160. It keeps 63 at the top, measures code 0 once only when no bit was kept, and saturates its counter.
@@ -49,5 +49,27 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The calibration bench prints the sensor period at 12 pF after sense rises (sensor_period_ns). The logic bench's saturation case comes with the logic bench.
    * - Linearity is judged at code 32 only, but a chip calibrated hot holds a higher code when it cools. Calibrated at 85 C with the cap_cmim high, the code settles near 54, and at ss, -20 C the span then shrinks to about 533 ns, so 0.25 % is 1.33 ns against a budget of 1.30 ns.
      - serious
-     - The linearity bench also runs at ss, -20 C, 1.08 V with the highest code that calibration can choose at 85 C, and that case is held to 0.25 %.
-     - The project's own row nonlinearity_hot_code.
+     - The linearity bench also runs at ss, -20 C, 1.08 V with the highest code that calibration can choose at 85 C, and that case is held to 0.25 %. The budget is redone for that span: 498.8 ns allows 1.25 ns, against a largest deviation of 1.04 ns on the schematic.
+     - The project's own row nonlinearity_hot_code, at ss, -20 C, 1.08 V with code 49. Calibration chose code 47 at ss, 85 C, 1.08 V with the cap_cmim at wcs, and two codes more shrink the span by about 3 %, which covers the count resolution. Mismatch moves the chosen code (27 to 37 over five samples at typical), but calibration then restores the same reference period, and with it the span. On the schematic the row reads 0.208 % over a span of 498.8 ns (bench run of the linearity bench at that corner with code=49).
+
+Crossing runs
+-------------
+
+The shortest benches were run once on the schematic at the crossings that the ranges allow, outside CI, with `make crossings` (each line is one `tools/run_bench.sh` run). The cap_cmim corner is crossed against the process, which also crosses the passives against the transistors, because the oscillator has no kit resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Crossing
+     - Result
+   * - ss, -20 C, 1.08 V, cap_cmim at bcs
+     - Window 192.5 mV with 106 mV across the tail at the upper trip (hysteresis, no mismatch). Reference 317.3 ns at code 32 and 59.1 uW (power). Untrimmed 317.1 ns, code 13, 400.55 ns after 13.85 us, sensor 1133.2 ns at 12 pF (calibration).
+   * - ff, 85 C, 1.08 V, cap_cmim at wcs
+     - Window 202.5 mV (hysteresis). Reference 403.3 ns at code 32 and 63.2 uW (power). Untrimmed 403.1 ns, code 32, 402.8 ns after 13.47 us, sensor 928.0 ns at 12 pF (calibration).
+   * - ff, 85 C, 1.08 V, cap_cmim at wcs, code 63
+     - Monotonic, span 456.4 ns, least headroom 431 mV for the charge source and 245 mV for the discharge sink (linearity). The nonlinearity reads 0.253 %, over the 0.25 % limit. Calibration never holds code 63 at this corner (it chose 32), but the case stays listed as unmet under crossings in the pending list.
+   * - ss, 85 C, 1.08 V, cap_cmim at wcs
+     - Untrimmed 487.4 ns, code 47, 402.1 ns after 14.64 us (calibration, an earlier cut of the bench that took the untrimmed period before reset release and left d_cosim's output delay at its 1 ns default). This run sets the code of the nonlinearity_hot_code row.
+
+The residual of the line fit has the same shape at every corner and code: about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF. Its size barely changes with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current.

@@ -8,7 +8,7 @@ Comparator delay followed the input slope
 
 The first comparator met its window (200 mV at typical, 180 to 184 mV at the extremes) but took 16 ns to decide at 1.2 V/us and 23 ns at 0.3 V/us (block transient at tt, 27 C). The delay goes roughly as slope^-0.27. That is the slow passage of a hysteretic latch through its fold, whose duration scales as (tau^2/slope)^(1/3), and the latch time constant was about 1 ns (5 uA tail, 1 um long loads, 32 fF a side). Because the node slope is I/Ctot, 4 td bends the period against the sensor capacitance by about 2 ns, most of the 1.66 ns that the nonlinearity limit allows at ss, -20 C.
 
-The fix raises the tail current and cuts the capacitance of the latch nodes, so that the latch time constant and the slope-dependent part of the delay shrink together. See the comparator section of the datasheet for the figures of the second cut.
+The fix raises the tail current and cuts the capacitance of the latch nodes, so that the latch time constant and the slope-dependent part of the delay shrink together. The second cut runs a 25 uA tail into minimum-width loads 0.4 um long, with 2 to 3 fF of estimated wire on each latch node. Its delay against slope was not measured on its own, and it shows only inside the nonlinearity of the whole oscillator (see below).
 
 Trim code settled in microseconds
 ---------------------------------
@@ -21,3 +21,27 @@ Oscillator held at its balance point
 ------------------------------------
 
 The first transient benches stayed flat at every capacitor from 5 pF up. The operating point of a relaxation oscillator at full supply is its unstable balance (node at 0.396 V, the buffer at mid-rail), and a transient without noise never leaves it. A forced initial condition on the node then made the operating point fail to converge at some capacitors. Every transient bench now powers up from a 1 us supply ramp, as the chip does, and measures only after 2 us.
+
+Period jittered with the default time-step control
+--------------------------------------------------
+
+With ngspice's default truncation-error control the period at 8 pF moved by 3 to 6 ns from one period to the next and sat 3 ns away from a run with a 2 ns maximum step (linearity bench, tt, 27 C). The time step grew over the slow ramps and stepped across the comparator's regeneration, so each reversal landed a little early or late. At typical the nonlinearity read 0.676 %, all of it numerical.
+
+Every bench and the sign-off configuration now run with Gear integration, reltol=1e-4 and trtol=1. The period at 8 pF then repeats to within 0.04 ns and agrees with a run at a 0.25 ns maximum step, at a quarter of that run's time. The nonlinearity at typical fell to 0.161 % (same bench, same corner).
+
+Reset code sat at the top of the plan's range
+---------------------------------------------
+
+The first mirrors gave 402.4 ns at code 32 (power bench, tt, 27 C), against about 385 ns in the plan. At 85 C with the cap_cmim at wcs and 1.08 V the reset code then gave 488 ns at ss, so calibration would have ended near code 52 and left less of the trim range for the cold end. The reference finger of the array's input was widened from 0.50 um to 0.52 um, about 4 % more Inom. Code 32 now gives 387.3 ns at typical and 469.4 ns at ss, 85 C, 1.08 V with the cap_cmim at wcs (same bench).
+
+Coarse time step bent the last linearity point
+----------------------------------------------
+
+The linearity bench first let the maximum time step grow with the capacitor (a 400th of the expected period). At ff, 85 C, 1.32 V the 12 pF point then came out 3.6 ns short (927.9 ns against 931.2 ns at a fifth of the step), the last step of the sweep read 59.2 ns against about 62.5 ns for the others, and the nonlinearity read 0.486 % (sign-off simulation of the linearity bench at that corner). The bench now holds the maximum step at 0.5 ns for every point, and the same corner reads 0.173 %.
+
+Time step collapsed beside the logic
+------------------------------------
+
+The calibration bench at ff, 85 C, 1.08 V with the cap_cmim at wcs stopped at 2.763 us with "Timestep too small" on a trim driver's input, as the node reached the lower threshold, and the same happened at ss, -20 C, 1.08 V at 2.957 us. The stop came with trtol=7 as well, so it was not the time-step control. A shunt of 1e12 Ohm on every node, slower logic drivers or slower input bridges each carried the ff run through, but the ss run still stopped with the shunt.
+
+d_cosim delivers an output change at once when it lies within its output delay (1 ns by default) of the end of the analog step, and otherwise cuts the step back to the change. With a 2 ns maximum step an output change could lie up to 2 ns behind the end of a step, so the second path was open. The logic's outputs are now delayed 2.5 ns, longer than the maximum step, so no step is ever cut. All four calibration runs (tt, ss and ff corners and the ff crossing) then finish. The delay is far below the 10 ns clock period, and the trim code changes only between counted periods.
