@@ -1,6 +1,6 @@
 # Pewcap
 
-Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure sensor chip. It turns a 2 to 12 pF sensor into the period of a relaxation oscillator. A trimmed current charges and discharges the selected capacitor between the two thresholds of a hysteretic comparator, whose window of about 200 mV comes from positive feedback inside its load. At start-up a SystemVerilog calibration trims the current by successive approximation until an on-chip 5 pF cap_cmim gives a 400 ns period.
+Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure sensor chip. It turns a 2 to 12 pF sensor into the period of a relaxation oscillator. A trimmed current charges and discharges the selected capacitor between the two thresholds of a hysteretic comparator, whose window comes from positive feedback inside its load and is sized for 200 mV at 27 C (the measured windows are in the results below). At start-up a SystemVerilog calibration trims the current by successive approximation until an on-chip 5 pF cap_cmim gives a period within 2 % of 400 ns.
 
 ## Block diagram
 
