@@ -1,14 +1,17 @@
 # Pewcap build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
+DRAWN := buffer
+LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
 RTL := rtl/pewcap_cal.sv rtl/pewcap_cal_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim lint unit run crossings signoff test clean
+.PHONY: all cosim layout rules plots lint unit run crossings signoff test clean
 
-all: cosim
+all: cosim layout
 
 # Build the calibration logic for d_cosim
 cosim: $(COSIM)
@@ -19,6 +22,21 @@ $(COSIM): $(RTL)
 	mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	test -f $@
+
+# Draw the core blocks
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/pewcap_layout.py
+	$(KLAYOUT_PYTHON) layout/pewcap_layout.py $(BUILD)/layout $(DRAWN)
+
+# Measure LU.b and the wide-metal spacing on every drawn block
+rules: $(LAYOUTS)
+	@echo "checking the tie distance and wide-metal spacing"
+	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUTS)
+
+# Write the layout pictures for the datasheet
+plots: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout doc/plots $(DRAWN)
 
 lint:
 	@echo "linting the calibration logic"
@@ -43,13 +61,13 @@ crossings: $(COSIM)
 	tools/run_bench.sh linearity ff 1.08 85 wcs typ code=63
 
 # Judge every configuration; only SIGNOFF PASS on the last line is signed off
-signoff: $(COSIM)
+signoff: $(COSIM) $(LAYOUTS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: lint cosim unit signoff
+test: lint cosim unit layout rules signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -11,9 +11,10 @@ Pewcap start-up calibration with its logic
 * unstable balance, which a noiseless transient never leaves.
 vdd vdd 0 pwl 0 0 1u {vdd}
 
-* Clock with 100 ps edges, and reset released at 2.5 us
+* Clock with 100 ps edges, and reset released at supply-good while the bias
+* still settles
 vclock clock 0 pulse 0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk}
-vreset reset 0 pwl 0 0 2.5u 0 2.5001u {vdd}
+vreset reset 0 pwl 0 0 1u 0 1.0001u {vdd}
 
 * Logic inputs: clock, reset, the pad side of osc, and sense
 aclock [clock reset osc_pad] [clock_d reset_d osc_d] to_logic
@@ -40,15 +41,30 @@ save v(osc) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 36u 0 2n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* Reference period at the reset code, which holds through the first trial.
-* Take it after reset release, since the bias is still settling before 2 us.
-meas tran untrimmed_first when v(osc)=$&half rise=1 td=2.5u
-meas tran untrimmed_last when v(osc)=$&half rise=3 td=2.5u
+* Reference period at the reset code while the bias settles. The logic waits
+* eight rising edges of osc after reset release, then counts the next four.
+let index = 1
+while index <= 8
+  let next = index + 1
+  meas tran edge_start when v(osc)=$&half rise=$&index td=1u
+  meas tran edge_end when v(osc)=$&half rise=$&next td=1u
+  let warmup_period_ns = (edge_end - edge_start) * 1e9
+  echo "warmup_ns_$&index = $&warmup_period_ns"
+  let index = index + 1
+end
+meas tran edge_start when v(osc)=$&half rise=1 td=1u
+meas tran edge_end when v(osc)=$&half rise=2 td=1u
+let first_period_ns = (edge_end - edge_start) * 1e9
+
+* Settled reference period at the reset code, inside the first trial's count
+meas tran untrimmed_first when v(osc)=$&half rise=9 td=1u
+meas tran untrimmed_last when v(osc)=$&half rise=11 td=1u
 let untrimmed_ns = (untrimmed_last - untrimmed_first) / 2 * 1e9
+let first_period_error_pct = (first_period_ns / untrimmed_ns - 1) * 100
 
 * Calibration time from reset release
 meas tran done_at when v(done)=$&half rise=1
-let cal_time_us = (done_at - 2.5e-6) * 1e6
+let cal_time_us = (done_at - 1e-6) * 1e6
 
 * Reference period after calibration, past the first partial period
 meas tran held_first when v(osc)=$&half rise=2 td=$&done_at
@@ -65,6 +81,6 @@ let sensor_period_ns = (sensor_last - sensor_first) / 2 * 1e9
 let end = length(v(vdd)) - 1
 let code = (v(trim5)[end] gt half) * 32 + (v(trim4)[end] gt half) * 16 + (v(trim3)[end] gt half) * 8
 let code = code + (v(trim2)[end] gt half) * 4 + (v(trim1)[end] gt half) * 2 + (v(trim0)[end] gt half)
-print untrimmed_ns cal_time_us period_ns sensor_period_ns code
+print first_period_ns first_period_error_pct untrimmed_ns cal_time_us period_ns sensor_period_ns code
 .endc
 .end

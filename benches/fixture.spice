@@ -3,8 +3,8 @@
 .include $ROOT/cells/pewcap.spice
 .include $ROOT/benches/drivers.spice
 
-* Bias current, drawn from vdd
-ibias vdd ibias {ibias}
+* Bias current, drawn from vdd and ramped with it as the chip's bias block does
+ibias vdd ibias pwl 0 0 1u {ibias}
 
 * Threshold through its source impedance
 vthreshold threshold 0 {vthr}

@@ -26,13 +26,4 @@ XP6 a vss a2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 XN4 chg a2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ equal to XN3 to keep the paths matched
 XP4 chg a2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ equal to XP3
 
-* Add wire loads
-Cw1 p vss 1f
-Cw2 a vss 1f
-Cw3 b vss 1f
-Cw4 a2 vss 1f
-Cw5 chg vss 3f
-Cw6 chg_b vss 3f
-Cw7 osc vss 2f
-
 .ends buffer

@@ -2,7 +2,8 @@
 
 module pewcap_cal #(
     parameter int unsigned TARGET = 160,
-    parameter int unsigned COUNT_BITS = 12
+    parameter int unsigned COUNT_BITS = 12,
+    parameter int unsigned WARMUP_PERIODS = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,7 +19,6 @@ module pewcap_cal #(
 
     typedef enum logic [2:0] {
         SETTLE,
-        DISCARD,
         COUNT,
         DECIDE,
         DONE
@@ -29,6 +29,7 @@ module pewcap_cal #(
     logic osc_rise;
     logic [2:0] bit_index;
     logic [2:0] periods;
+    logic [3:0] skip;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] kept_count;
     logic [COUNT_BITS-1:0] dropped_count;
@@ -37,9 +38,11 @@ module pewcap_cal #(
     logic floor_trial;
 
     // Synchronise osc and find its rising edges
+    // The stages reset high, so an osc that is already high at reset release
+    // gives no edge until it has been seen low.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            osc_sync <= '0;
+            osc_sync <= '1;
         end else begin
             osc_sync <= {osc_sync[1:0], osc};
         end
@@ -54,6 +57,7 @@ module pewcap_cal #(
             trim <= RESET_CODE;
             bit_index <= 3'd5;
             periods <= '0;
+            skip <= 4'(WARMUP_PERIODS);
             count <= '0;
             kept_count <= '0;
             dropped_count <= '0;
@@ -63,19 +67,16 @@ module pewcap_cal #(
             cal_done <= 1'b0;
         end else begin
             case (state)
-                // End the period that the new code cut into
+                // Let the bias settle after reset, or drop the period that
+                // a new code cut into and one more
                 SETTLE: begin
                     if (osc_rise) begin
-                        state <= DISCARD;
-                    end
-                end
-
-                // Drop one whole period
-                DISCARD: begin
-                    if (osc_rise) begin
-                        state <= COUNT;
-                        periods <= '0;
-                        count <= '0;
+                        skip <= skip - 1'b1;
+                        if (skip == 4'd1) begin
+                            state <= COUNT;
+                            periods <= '0;
+                            count <= '0;
+                        end
                     end
                 end
 
@@ -107,6 +108,7 @@ module pewcap_cal #(
                             trim[bit_index - 1'b1] <= 1'b1;
                             bit_index <= bit_index - 1'b1;
                             state <= SETTLE;
+                            skip <= 4'd2;
                         end else begin
                             // Code 63 has no dropped trial to compare with
                             state <= DONE;
@@ -122,10 +124,12 @@ module pewcap_cal #(
                             trim[bit_index - 1'b1] <= 1'b1;
                             bit_index <= bit_index - 1'b1;
                             state <= SETTLE;
+                            skip <= 4'd2;
                         end else if (!kept_any) begin
                             // No bit kept, so code 0 is measured before choosing
                             floor_trial <= 1'b1;
                             state <= SETTLE;
+                            skip <= 4'd2;
                         end else begin
                             state <= DONE;
                             if (nearer_dropped(kept_count, count)) begin

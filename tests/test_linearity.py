@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run(case):
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "linearity.py"), str(CASES / case)],
+def run(case, points=11):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "linearity.py"), str(CASES / case),
+                           "--points", str(points)],
                           capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -54,6 +55,18 @@ class BadRecords(unittest.TestCase):
             code, figures = run(case)
             self.assertNotEqual(code, 0)
             self.assertNotIn("nonlinearity_pct", figures)
+
+    def test_short_record_fails(self):
+        print("linearity case linearity_short.txt")
+        code, figures = run("linearity_short.txt")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("nonlinearity_pct", figures)
+
+    def test_count_must_match(self):
+        print("linearity case linearity_bow_up.txt against 12 points")
+        code, figures = run("linearity_bow_up.txt", points=12)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("nonlinearity_pct", figures)
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ class Garbled(ValueError):
     """The record cannot be read as capacitance and period pairs."""
 
 
-def read_points(text):
-    """Return (capacitance, period) pairs, sorted by capacitance."""
+def read_points(text, expected):
+    """Return exactly the expected number of (capacitance, period) pairs, sorted by capacitance."""
     points = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
@@ -26,8 +26,10 @@ def read_points(text):
             raise Garbled(f"line {number}: capacitance and period must be finite, the period positive: {line!r}")
         points.append((capacitance, period))
 
-    if len(points) < 3:
-        raise Garbled(f"{len(points)} points; a line through fewer than 3 judges nothing")
+    if expected < 3:
+        raise Garbled(f"{expected} points expected; a line through fewer than 3 judges nothing")
+    if len(points) != expected:
+        raise Garbled(f"{len(points)} points where the record must hold {expected}")
     points.sort()
     if any(later[0] == earlier[0] for earlier, later in zip(points, points[1:])):
         raise Garbled("the same capacitance appears twice")
@@ -59,12 +61,12 @@ def judge(points):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: linearity.py FILE (lines of capacitance and period)", file=sys.stderr)
+    if len(arguments) != 3 or arguments[1] != "--points" or not arguments[2].isdigit():
+        print("usage: linearity.py FILE --points COUNT (lines of capacitance and period)", file=sys.stderr)
         return 2
     try:
         with open(arguments[0]) as stream:
-            points = read_points(stream.read())
+            points = read_points(stream.read(), int(arguments[2]))
     except (OSError, Garbled) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

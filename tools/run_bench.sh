@@ -54,5 +54,5 @@ fi
 # Print the figures, and fit the periods of the linearity bench
 grep -E '^[a-z_0-9]+ += +[-+0-9.eE]+$' run.log || true
 if [ -f periods.txt ]; then
-    python3 "$root/tools/linearity.py" periods.txt
+    python3 "$root/tools/linearity.py" periods.txt --points 11
 fi

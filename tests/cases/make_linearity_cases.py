@@ -48,3 +48,5 @@ write("linearity_bow_down_reversed.txt", "the same bow, capacitance falling", li
 dip = case(0.0, 0.0)
 dip[6] = (dip[6][0], dip[5][1] - 1e-9)
 write("linearity_dip.txt", "the period falls from 7 to 8 pF", dip)
+
+write("linearity_short.txt", "a record cut short after 10 of the 11 points", up[:10])
