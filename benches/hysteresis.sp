@@ -21,7 +21,7 @@ cthreshold vthr 0 1p
 vnode node 0 0.4
 
 * Comparator biased by the real mirrors, loaded by the real buffer
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 icomp isrc isnk mirrors
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
 xdut vdd 0 node vthr icomp trip comparator
 xload vdd 0 trip chg chg_b osc buffer
 

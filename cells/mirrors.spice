@@ -1,6 +1,6 @@
 * Bias mirrors and trim array
 
-.subckt mirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 icomp isrc isnk
+.subckt mirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense_fb icomp isrc isnk
 
 * Mirror ibias
 XNin ibias ibias vss vss sg13_lv_nmos w=2.5u l=8u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u $ five 0.5/8 fingers, strong inversion so the copies carry little Vds error
@@ -100,14 +100,16 @@ XPinv5b en5 en5_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * 0.19 V.
 XPsref sref_s pref vdd vdd sg13_lv_pmos w=20u l=6u ng=40 as=3.95p ad=3.8p ps=36.8u pd=35.2u $ 40 units
 XPsref_half sref_s pref vdd vdd sg13_lv_pmos w=0.25u l=6u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u $ half unit, 40.5 units = 121.5 / 3
-XPsref_c sense vbpd sref_s vdd sg13_lv_pmos w=10u l=0.5u ng=3 as=2.4p ad=2.4p ps=14.77u pd=14.77u $ 0.25 um per unit
+XPsref_c sense vbpd sref_s vdd sg13_lv_pmos w=10.2u l=0.5u ng=3 as=2.448p ad=2.448p ps=15.04u pd=15.04u $ 0.25 um per unit, 3.4 um fingers
 XNrep rep_s nsink_g vss vss sg13_lv_nmos w=12u l=5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ three sink fingers, 60 um2 keeps the isrc/isnk sigma near 1.7 %
 XNrep_c sense vbn rep_s vss sg13_lv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ three cascode fingers, replica drain at the sink Vds
-XNfollow vdd sense nsink_g vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ moderate inversion, shifts down by 0.29 to 0.41 V
+* The follower gate is the sense_fb port, tied to sense outside the cell. It is
+* the loop's break point for the stability testbench.
+XNfollow vdd sense_fb nsink_g vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ moderate inversion, shifts down by 0.29 to 0.41 V
 XNload nsink_g nsink_g vss vss sg13_lv_nmos w=5u l=1.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ diode load, its gm puts the sink gate pole well above the loop crossover
 * Use an NMOS capacitor, because sense rests at 0.73 V at ss, too close to vdd
 * for a PMOS one to stay inverted.
-XNcap vss sense vss vss sg13_lv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ about 1 pF, phase margin 66 to 68 degrees
+XNcap vss sense vss vss sg13_lv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ about 1 pF, phase margin 67 to 70 degrees at the three corners
 
 * Sink the fixed current
 * The sink carries a fixed 121.5 units from a gate that never moves with the

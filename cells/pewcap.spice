@@ -10,7 +10,9 @@
 .subckt pewcap vdd vss ibias vthr sensor sel_ref trim5 trim4 trim3 trim2 trim1 trim0 osc
 
 * Currents and their steering
-xmirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 icomp isrc isnk mirrors
+* The tie from sense to sense_fb closes the sink replica loop. The two ends are
+* separate ports only so that the stability testbench can break the loop there.
+xmirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
 xsteering vdd vss isrc isnk node chg chg_b steering
 
 * Decision and drive

@@ -45,3 +45,8 @@ Time step collapsed beside the logic
 The calibration bench at ff, 85 C, 1.08 V with the cap_cmim at wcs stopped at 2.763 us with "Timestep too small" on a trim driver's input, as the node reached the lower threshold, and the same happened at ss, -20 C, 1.08 V at 2.957 us. The stop came with trtol=7 as well, so it was not the time-step control. A shunt of 1e12 Ohm on every node, slower logic drivers or slower input bridges each carried the ff run through, but the ss run still stopped with the shunt.
 
 d_cosim delivers an output change at once when it lies within its output delay (1 ns by default) of the end of the analog step, and otherwise cuts the step back to the change. With a 2 ns maximum step an output change could lie up to 2 ns behind the end of a step, so the second path was open. The logic's outputs are now delayed 2.5 ns, longer than the maximum step, so no step is ever cut. All four calibration runs (tt, ss and ff corners and the ff crossing) then finish. The delay is far below the 10 ns clock period, and the trim code changes only between counted periods.
+
+Replica cascode fingers off the drawing grid
+--------------------------------------------
+
+The replica's PMOS cascode (XPsref_c) was 10 um wide in three fingers. A finger of 3.333 um is no multiple of 10 nm and does not fit the drawing grid of the kit's PCells. The cascode is now 10.2 um in three fingers of 3.4 um, which is 0.252 um per unit against 0.25 um in the other array cascodes. Because the cascode sets no current, the oscillator hardly moved. Code 32 gives 387.29 ns and 69.38 uW against 387.35 ns and 69.38 uW before (sign-off simulation of the power bench at tt, 27 C), and start-up still takes 1.089 us (startup bench, same corner).
