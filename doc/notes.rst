@@ -50,3 +50,10 @@ Replica cascode fingers off the drawing grid
 --------------------------------------------
 
 The replica's PMOS cascode (XPsref_c) was 10 um wide in three fingers. A finger of 3.333 um is no multiple of 10 nm and does not fit the drawing grid of the kit's PCells. The cascode is now 10.2 um in three fingers of 3.4 um, which is 0.252 um per unit against 0.25 um in the other array cascodes. Because the cascode sets no current, the oscillator hardly moved. Code 32 gives 387.29 ns and 69.38 uW against 387.35 ns and 69.38 uW before (sign-off simulation of the power bench at tt, 27 C), and start-up still takes 1.089 us (startup bench, same corner).
+
+Calibration counted on a settling bias
+--------------------------------------
+
+With reset released at supply-good (1.0 us) and the bias current ramped with the supply, the first trial counted the reference period while the mirrors still settled. Code 32 read 404.3 ns over the first microsecond at tt, 27 C against 387.3 ns settled, and 487.4 ns against 469.4 ns at ss, 85 C, 1.08 V with the cap_cmim at wcs (calibration bench, schematic). A chip whose code lies near 32 could then keep bit 5 wrongly. The synchroniser also reset to 0, so an osc that was high at reset release gave a false first edge.
+
+The logic now lets eight rising edges of osc pass after reset before the first trial, and its synchroniser resets high, so an edge is only seen after osc has been low. The calibration bench releases reset at 1.0 us and ramps the bias with the supply. The first whole period after release reads 415.2 ns at tt and 500.0 ns at ss, 85 C, 1.08 V (cap_cmim at wcs), and the fifth to eighth read 387.2 ns and 469.0 to 469.3 ns, within 0.05 % of the period that the first trial then counts (387.2 ns and 469.1 ns). Calibration then ends at 399.7 ns (code 29) after 17.57 us at tt and at 402.0 ns (code 47) after 18.35 us at the crossing, against 14.53 us and 14.64 us before (bench calibration at both, schematic).
