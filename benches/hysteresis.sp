@@ -21,13 +21,14 @@ cthreshold vthr 0 1p
 vnode node 0 0.4
 
 * Comparator biased by the real mirrors, loaded by the real buffer
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
 xdut vdd 0 node vthr icomp trip comparator
 xload vdd 0 trip chg chg_b osc buffer
 
 * Park the mirror outputs where the steering holds them
 vsource isrc 0 0.57
 vsink isnk 0 0.4
+vpark ipark 0 0.65
 
 .control
 set num_threads=1

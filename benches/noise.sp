@@ -21,12 +21,13 @@ vthreshold threshold 0 {vthr}
 rthreshold threshold vthr 10k
 cthreshold vthr 0 1p
 
-* Mirrors at code 32, both outputs parked at mid-swing
+* Mirrors at code 32, outputs parked at mid-swing
 * The current-controlled sources only turn each output current into a
 * voltage (1 V per A) for .noise. They sit outside the oscillator.
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
 vsource isrc 0 0.57
 vsink isnk 0 0.4
+vpark ipark 0 0.65
 hsource source_current 0 vsource 1
 hsink sink_current 0 vsink 1
 

@@ -21,11 +21,12 @@ vcode1 code1_source 0 pwl 0 {vdd} 6u {vdd} 6.0001u 0
 vcode0 code0_source 0 pwl 0 {vdd} 6u {vdd} 6.0001u 0
 vselect select_source 0 {vdd}
 
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
 
 * Park the outputs at mid-swing
 vsource isrc 0 0.57
 vsink isnk 0 0.4
+vpark ipark 0 0.65
 
 * Threshold through its source impedance
 vthreshold threshold 0 {vthr}

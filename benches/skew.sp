@@ -23,10 +23,10 @@ vramp ramp 0 pwl 0 0.2 50n 0.2 72n 0.42 252n 0.6 270n 0.6 292n 0.38 472n 0.2
 rramp ramp node 1k
 
 * Real bias, decision and load around the buffer
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
 xcomparator vdd 0 node vthr icomp trip comparator
 xdut vdd 0 trip chg chg_b osc buffer
-xsteering vdd 0 isrc isnk node chg chg_b steering
+xsteering vdd 0 isrc isnk node chg chg_b ipark steering
 xload osc_pad osc vdig 0 sg13g2_buf_1
 cload osc_pad 0 20f
 

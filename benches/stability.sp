@@ -23,11 +23,12 @@ cthreshold vthr 0 1p
 * which keeps the real loads on both sides of the break.
 vprobe sense_fb sense dc 0 ac 1
 iprobe 0 sense_fb dc 0 ac 0
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense_fb icomp isrc isnk mirrors
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense_fb icomp isrc isnk ipark mirrors
 
 * Park the outputs at mid-swing
 vsource isrc 0 0.57
 vsink isnk 0 0.4
+vpark ipark 0 0.65
 
 * Load icomp with the comparator, its node held below the window
 vnode node 0 0.3

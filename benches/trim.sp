@@ -12,11 +12,12 @@ Pewcap trim steps of the mirrors
 vdd vdd 0 {vdd}
 ibias vdd ibias {ibias}
 
-xdut vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
+xdut vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
 
 * Park the outputs at mid-swing
 vsource isrc 0 0.57
 vsink isnk 0 0.4
+vpark ipark 0 0.65
 
 * Load icomp with a copy of the comparator's bias diode
 xcomparator_bias icomp icomp vdd vdd sg13_lv_pmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u

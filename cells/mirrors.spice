@@ -1,6 +1,6 @@
 * Bias mirrors and trim array
 
-.subckt mirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense_fb icomp isrc isnk
+.subckt mirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense_fb icomp isrc isnk ipark
 
 * Mirror ibias
 XNin ibias ibias vss vss sg13_lv_nmos w=2.5u l=8u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u $ five 0.5/8 fingers, strong inversion so the copies carry little Vds error
@@ -120,6 +120,10 @@ XNsink_c isnk vbn sink_s vss sg13_lv_nmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=1
 * Bias the NMOS cascodes
 XPbn vbn pref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 1 uA, fast enough to settle vbn at power-up
 XNbn vbn vbn vss vss sg13_lv_nmos w=2.4u l=8u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ sets the sink Vds to 0.12 V at ss and 0.17 V at ff 85 C
+
+* Feed the park bias of the steering
+XPpark park_s pref vdd vdd sg13_lv_pmos w=8u l=6u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ 16 units, 1.04 uA
+XPpark_c ipark vbpd park_s vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 cascode units
 
 * Add wire loads
 Cw_pref pref vss 5f $ wire load

@@ -12,8 +12,8 @@
 * Currents and their steering
 * The tie from sense to sense_fb closes the sink replica loop. The two ends are
 * separate ports only so that the stability testbench can break the loop there.
-xmirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk mirrors
-xsteering vdd vss isrc isnk node chg chg_b steering
+xmirrors vdd vss ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
+xsteering vdd vss isrc isnk node chg chg_b ipark steering
 
 * Decision and drive
 xcomparator vdd vss node vthr icomp trip comparator
@@ -28,6 +28,7 @@ cnode node vss 15f
 crefcap refcap vss 10f
 cisrc isrc vss 5f
 cisnk isnk vss 5f
+cipark ipark vss 3f
 cicomp icomp vss 3f
 ctrip trip vss 2f
 cchg chg vss 4f

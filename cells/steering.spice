@@ -1,6 +1,6 @@
 * Current steering switches
 
-.subckt steering vdd vss isrc isnk node chg chg_b
+.subckt steering vdd vss isrc isnk node chg chg_b ipark
 
 * Steer the charge current
 * Both PMOS share one n-well tied to isrc. With its gate at 0 V the on device
@@ -11,7 +11,18 @@ XMP2 vss chg isrc isrc sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88
 
 * Steer the discharge current
 XMN1 node chg_b isnk vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode drop 15 mV at 7.4 uA, ss, node 0.52 V
-XMN2 vdd chg isnk vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks isnk near vdd - 0.6 V, long L for low leakage
+XMN2 park chg isnk vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ minimum L, 10 mV drop at ss and 1.08 V, so the park level hardly moves with the gate drive
+
+* Park isnk at a fixed level
+* The 80 fF on isnk share charge with node at every reversal, so isnk must not
+* rest at vdd less a Vgs. The follower copies the lower diode of the stack onto
+* park, which holds isnk near 0.42 V at ss and -20 C and 0.33 V at ff and 85 C
+* at any supply. XMN6 keeps the follower on while XMN2 is open, because a
+* floating park stopped the ff transient with a time step too small.
+XMN3 vdd ipark park vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ six fingers of XMN4 carry 6.5 uA at code 32, same density
+XMN4 ipark ipark stack vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.04 uA, source near park so the body effect matches XMN3
+XMN5 stack stack vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the park level, keeps ipark at 0.78 V at ss, -20 C
+XMN6 park stack vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of XMN5, 1 uA
 
 * Cancel switch injection
 * The dummies are driven by chg, opposite to the node switches, and take back
@@ -23,5 +34,7 @@ XMD2 node chg node isrc sg13_lv_pmos w=1.3u l=1u ng=1 as=0.442p ad=0.442p ps=3.2
 Cw1 isrc vss 2f
 Cw2 isnk vss 2f
 Cw3 node vss 2f
+Cw4 park vss 2f
+Cw5 stack vss 2f
 
 .ends steering

@@ -57,3 +57,38 @@ Calibration counted on a settling bias
 With reset released at supply-good (1.0 us) and the bias current ramped with the supply, the first trial counted the reference period while the mirrors still settled. Code 32 read 404.3 ns over the first microsecond at tt, 27 C against 387.3 ns settled, and 487.4 ns against 469.4 ns at ss, 85 C, 1.08 V with the cap_cmim at wcs (calibration bench, schematic). A chip whose code lies near 32 could then keep bit 5 wrongly. The synchroniser also reset to 0, so an osc that was high at reset release gave a false first edge.
 
 The logic now lets eight rising edges of osc pass after reset before the first trial, and its synchroniser resets high, so an edge is only seen after osc has been low. The calibration bench releases reset at 1.0 us and ramps the bias with the supply. The first whole period after release reads 415.2 ns at tt and 500.0 ns at ss, 85 C, 1.08 V (cap_cmim at wcs), and the fifth to eighth read 387.2 ns and 469.0 to 469.3 ns, within 0.05 % of the period that the first trial then counts (387.2 ns and 469.1 ns). Calibration then ends at 399.7 ns (code 29) after 17.57 us at tt and at 402.0 ns (code 47) after 18.35 us at the crossing, against 14.53 us and 14.64 us before (bench calibration at both, schematic).
+
+Reference period followed the supply
+------------------------------------
+
+At code 32 the reference period rose with the supply by 15.5 ns/V at typical, 27.6 ns/V at ss, -20 C and 17.3 ns/V at ff, 85 C (supply bench, below). The switch that parks isnk while the node charges had its drain on vdd, so it held isnk one Vgs below vdd. At every reversal the 70 to 90 fF on isnk, mostly the drain of the sink cascode and the switch junctions, share charge with the node, and that charge followed the supply. It acts like an offset capacitance, which the ratio with the reference count does not remove.
+
+isnk now parks on a level that does not follow vdd. The mirrors have one more output, ipark, a cascoded copy of the array reference (1.04 uA), which feeds a stack of two NMOS diodes in the steering block. A follower copies the lower diode onto a park node, and a short switch connects isnk to that node while the node charges. isnk then rests about one NMOS Vgs above ground at any supply, below the upper threshold at every corner. The charge it still shares is fixed, so calibration trims it out. The stack is two diodes high, which at ss, -20 C and 1.08 V still leaves the array cascode of ipark saturated. A copy of the lower diode draws 1 uA from the park node so that the follower stays on while the switch is open. With the park node floating, the power bench stopped at ff, 85 C, 1.32 V with a time step too small.
+
+The supply bench runs the oscillator on the reference at 1.08, 1.2 and 1.32 V at the process and temperature of each corner and averages eight periods. The slope is taken between the two ends. Figures are from `signoff sim signoff/pewcap.toml supply --corner CORNER` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 1.08 / 1.2 / 1.32 V
+     - Before, slope
+     - After, 1.08 / 1.2 / 1.32 V
+     - After, slope
+   * - tt, 27 C
+     - 384.95 / 387.26 / 388.68 ns
+     - 15.5 ns/V
+     - 382.56 / 383.30 / 383.03 ns
+     - 1.9 ns/V
+   * - ss, -20 C, passives at wcs
+     - 381.29 / 385.83 / 387.91 ns
+     - 27.6 ns/V
+     - 380.54 / 383.53 / 383.84 ns
+     - 13.8 ns/V
+   * - ff, 85 C, passives at bcs
+     - 336.04 / 338.28 / 340.18 ns
+     - 17.3 ns/V
+     - 331.80 / 332.17 / 332.27 ns
+     - 2.0 ns/V
+
+At ss, -20 C almost all of what remains lies between 1.08 and 1.2 V, where the comparator tail and the mirror cascodes have the least headroom. It is not yet traced to a block.
