@@ -30,11 +30,4 @@ XMN6 park stack vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMD1 node chg node vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3/4 of XMN1, set on the node step at three corners
 XMD2 node chg node isrc sg13_lv_pmos w=1.3u l=1u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u $ half of XMP1, in the isrc well
 
-* Add wire loads
-Cw1 isrc vss 2f
-Cw2 isnk vss 2f
-Cw3 node vss 2f
-Cw4 park vss 2f
-Cw5 stack vss 2f
-
 .ends steering

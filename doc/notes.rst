@@ -92,3 +92,8 @@ The supply bench runs the oscillator on the reference at 1.08, 1.2 and 1.32 V at
      - 2.0 ns/V
 
 At ss, -20 C almost all of what remains lies between 1.08 and 1.2 V, where the comparator tail and the mirror cascodes have the least headroom. It is not yet traced to a block.
+
+Slots in the pSD of the steering's PMOS row
+-------------------------------------------
+
+The first drawing of the steering switches failed the kit's DRC with two pSD.b errors (0.31 um) inside the isrc well (`signoff run signoff/steering.toml --only drc,lvs,pex`). Each PMOS PCell draws its own pSD, 0.18 um beyond the active along the row and 0.3 um beyond it at the ends of the fingers. With XMD2, XMP1 and XMP2 placed 0.42 um apart, slots of 0.06 um remained between neighbours. A cover with a margin of 0.18 um all round still left slots at the ends of the fingers. One pSD rectangle now covers the whole row with the PCell's own margins, and the block passes DRC and LVS.

@@ -324,7 +324,146 @@ def draw_buffer(layout):
     return block
 
 
-DRAWN = {"buffer": draw_buffer}
+def draw_steering(layout):
+    block = Block(layout, "steering")
+
+    # Rows, tracks and columns
+    rail = 0.6
+    nmos_bottom = 1.3
+    nmos_top = 5.3
+    pmos_bottom = 7.2
+    contact_y = 5.75
+    chg_track = 6.35
+    chg_b_track = 6.85
+    low_track = 0.95
+    dummy_x, node_x, sink_x = 0.0, 2.1, 4.2
+    follower_x = 6.1
+    width = 16.9
+
+    # Place the switches, NMOS under PMOS in three columns
+    dn = block.mos("XMD1", "nmos", 3.0, 0.3, dummy_x, nmos_top - 3.0)
+    dp = block.mos("XMD2", "pmos", 1.3, 1.0, dummy_x, pmos_bottom)
+    n1 = block.mos("XMN1", "nmos", 4.0, 0.3, node_x, nmos_bottom)
+    p1 = block.mos("XMP1", "pmos", 2.6, 1.0, node_x, pmos_bottom)
+    n2 = block.mos("XMN2", "nmos", 4.0, 0.13, sink_x, nmos_bottom)
+    p2 = block.mos("XMP2", "pmos", 2.6, 1.0, sink_x, pmos_bottom)
+    pmos_top = p1.active[3]
+
+    # Place the follower beside its diode, and the lower diode beside its copy.
+    # The XMN5 drain lines up over the XMN4 source, which it joins.
+    n3 = block.mos("XMN3", "nmos", 24.0, 1.0, follower_x, nmos_bottom, ng=6)
+    n4 = block.mos("XMN4", "nmos", 4.0, 1.0, n3.active[2] + 0.3, nmos_bottom)
+    n5 = block.mos("XMN5", "nmos", 1.0, 4.0, n4.strip(1)[0] - 4.45, 7.7)
+    length = n5.active[2] - n5.active[0]
+    n6 = block.mos("XMN6", "nmos", 1.0, 4.0, n5.active[0] - 0.3 - length, 7.7)
+
+    # Join the switch gates across the gap and contact them off the node side.
+    # The dummy gate steps right so that chg keeps clear of the node wire.
+    gate = dn.gates[0]
+    block.rect("GatPoly", gate[0], gate[3], dummy_x + 1.0, gate[3] + 0.3)
+    block.rect("GatPoly", dummy_x + 0.7, gate[3], dummy_x + 1.0, dp.gates[0][1])
+    block.poly_contact(dummy_x + 0.85, contact_y)
+    gate = n1.gates[0]
+    block.rect("GatPoly", gate[0], gate[3], gate[2], p1.gates[0][1])
+    block.rect("GatPoly", gate[0], contact_y - 0.15, n1.centre(1) + 0.15, contact_y + 0.15)
+    block.poly_contact(n1.centre(1), contact_y)
+    gate = n2.gates[0]
+    block.rect("GatPoly", gate[0], gate[3], gate[2], p2.gates[0][1])
+    block.rect("GatPoly", n2.centre(0) - 0.15, contact_y - 0.15, gate[2], contact_y + 0.15)
+    block.poly_contact(n2.centre(0), contact_y)
+
+    # Route chg and chg_b on Metal2 tracks in the gap
+    for x, track in ((dummy_x + 0.85, chg_track), (n1.centre(1), chg_b_track), (n2.centre(0), chg_track)):
+        block.vwire("Metal1", x, contact_y, track)
+        block.via("Metal1", "Metal2", x, track)
+    block.hwire("Metal2", dummy_x + 0.705, width, chg_track)
+    block.hwire("Metal2", n1.centre(1) - 0.145, width, chg_b_track)
+
+    # Close node around the dummies, away from the gap tracks
+    block.rect("Metal1", dn.strip(0)[0], nmos_top - 0.16, n1.strip(0)[2], nmos_top)
+    block.vwire("Metal1", dn.centre(0), nmos_top, pmos_bottom)
+    block.rect("Metal1", dp.strip(0)[0], pmos_bottom, p1.strip(0)[2], pmos_bottom + 0.16)
+
+    # Join isnk under the switches
+    block.vwire("Metal1", n1.centre(1), low_track, nmos_bottom)
+    block.vwire("Metal1", n2.centre(0), low_track, nmos_bottom)
+    block.hwire("Metal1", n1.strip(1)[0], n2.strip(0)[2], low_track)
+    isnk_x = snap((n1.centre(1) + n2.centre(0)) / 2)
+    block.via("Metal1", "Metal2", isnk_x, low_track)
+    block.vwire("Metal2", isnk_x, 0, low_track)
+
+    # Tie isrc sources to the well-tie rail
+    tap_bottom = pmos_top + 0.6
+    for x in (p1.centre(1), p2.centre(0)):
+        block.vwire("Metal1", x, pmos_top, tap_bottom + 0.5)
+
+    # Take vss from XMP2 down to the rail on Metal3
+    vss_x = p2.centre(1)
+    block.vwire("Metal1", vss_x, contact_y, pmos_bottom)
+    block.via("Metal1", "Metal3", vss_x, contact_y)
+    block.vwire("Metal3", vss_x, rail / 2, contact_y)
+    block.via("Metal1", "Metal3", vss_x, rail / 2)
+
+    # Join park from the XMN2 drain, the follower sources and the XMN6 drain
+    block.rect("Metal1", n2.strip(1)[0], nmos_bottom, n3.strip(0)[2], nmos_bottom + 0.16)
+    park_y = 5.98
+    for index in (0, 2, 4, 6):
+        block.vwire("Metal1", n3.centre(index), nmos_top, park_y + 0.08)
+    block.hwire("Metal1", n3.strip(0)[0], n3.strip(6)[2], park_y)
+    block.vwire("Metal1", n6.centre(0), park_y, n6.active[1])
+
+    # Join the follower and diode gates on top, and tie ipark below XMN4
+    block.rect("GatPoly", n3.gates[0][0], nmos_top + 0.18, n4.gates[0][2], nmos_top + 0.48)
+    gate = n4.gates[0]
+    block.rect("GatPoly", n4.strip(0)[0] - 0.07, gate[1] - 0.3, gate[2], gate[1])
+    block.poly_contact(n4.centre(0), gate[1] - 0.15)
+    block.vwire("Metal1", n4.centre(0), gate[1] - 0.15, nmos_bottom)
+    block.hwire("Metal1", n4.strip(0)[0], width, low_track)
+
+    # Join the follower drains to vdd below the row
+    for index in (1, 3, 5):
+        block.vwire("Metal1", n3.centre(index), low_track, nmos_bottom)
+    block.hwire("Metal1", n3.strip(1)[0], n3.strip(5)[2], low_track)
+    vdd_x = n3.centre(3)
+    block.via("Metal1", "Metal2", vdd_x, low_track)
+    block.vwire("Metal2", vdd_x, 0, low_track)
+
+    # Join the stack nodes of XMN4, XMN5 and XMN6
+    block.rect("GatPoly", n6.gates[0][0], n6.active[1] - 0.48, n5.strip(1)[2] + 0.07, n6.active[1] - 0.18)
+    block.poly_contact(n5.centre(1), n5.active[1] - 0.33)
+    block.vwire("Metal1", n4.centre(1), nmos_top, n5.active[1])
+
+    # Tie the XMN5 and XMN6 sources to vss at XMP2
+    vss_y = 9.1
+    for x in (n6.centre(1), n5.centre(0)):
+        block.vwire("Metal1", x, n5.active[3], vss_y + 0.1)
+    block.hwire("Metal1", p2.strip(1)[0], n5.strip(0)[2], vss_y, 0.2)
+
+    # Rails, ties and the isrc well
+    block.ptap(0, 0, width, rail)
+    block.hwire("Metal1", 0, width, rail / 2, 0.5)
+    well_right = p2.active[2]
+    block.ntap(0, tap_bottom, well_right, 1.0)
+    block.hwire("Metal1", 0, well_right, tap_bottom + 0.5, 0.8)
+    block.rect("NWell", -0.31, pmos_bottom - 0.31, well_right + 0.31, tap_bottom + 1.24)
+
+    # Cover the PMOS row with one pSD. The PCells' own pSD leave slots between
+    # neighbours that break the 0.31 um pSD spacing.
+    block.rect("pSD", -0.18, pmos_bottom - 0.3, well_right + 0.18, pmos_top + 0.3)
+
+    # Ports
+    block.pin("vss", "Metal1", 0, 0.1, width, 0.5)
+    block.pin("isrc", "Metal1", 0, tap_bottom + 0.15, well_right, tap_bottom + 0.85)
+    block.pin("node", "Metal1", dn.strip(0)[0], nmos_top + 0.2, dn.strip(0)[2], pmos_bottom - 0.2)
+    block.pin("isnk", "Metal2", isnk_x - 0.1, 0, isnk_x + 0.1, 0.4)
+    block.pin("vdd", "Metal2", vdd_x - 0.1, 0, vdd_x + 0.1, 0.4)
+    block.pin("ipark", "Metal1", width - 0.4, low_track - 0.08, width, low_track + 0.08)
+    block.pin("chg", "Metal2", width - 0.4, chg_track - 0.1, width, chg_track + 0.1)
+    block.pin("chg_b", "Metal2", width - 0.4, chg_b_track - 0.1, width, chg_b_track + 0.1)
+    return block
+
+
+DRAWN = {"buffer": draw_buffer, "steering": draw_steering}
 
 
 def main(arguments):
