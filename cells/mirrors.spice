@@ -125,41 +125,4 @@ XNbn vbn vbn vss vss sg13_lv_nmos w=2.4u l=8u ng=1 as=0.816p ad=0.816p ps=5.48u 
 XPpark park_s pref vdd vdd sg13_lv_pmos w=8u l=6u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ 16 units, 1.04 uA
 XPpark_c ipark vbpd park_s vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 cascode units
 
-* Add wire loads
-Cw_pref pref vss 5f $ wire load
-Cw_pref_s pref_s vss 2f $ wire load
-Cw_vbpd vbpd vss 5f $ wire load
-Cw_vbpd_s vbpd_s vss 2f $ wire load
-Cw_vbn vbn vss 5f $ wire load
-Cw_fix_s fix_s vss 2f $ wire load
-Cw_sref_s sref_s vss 2f $ wire load
-Cw_sense sense vss 2f $ wire load
-Cw_rep_s rep_s vss 2f $ wire load
-Cw_nsink_g nsink_g vss 5f $ wire load
-Cw_sink_s sink_s vss 2f $ wire load
-Cw_bit0_s bit0_s vss 2f $ wire load
-Cw_bit1_s bit1_s vss 2f $ wire load
-Cw_bit2_s bit2_s vss 2f $ wire load
-Cw_bit3_s bit3_s vss 2f $ wire load
-Cw_bit4_s bit4_s vss 2f $ wire load
-Cw_bit5_s bit5_s vss 2f $ wire load
-Cw_bit0 bit0 vss 2f $ wire load
-Cw_bit1 bit1 vss 2f $ wire load
-Cw_bit2 bit2 vss 2f $ wire load
-Cw_bit3 bit3 vss 2f $ wire load
-Cw_bit4 bit4 vss 2f $ wire load
-Cw_bit5 bit5 vss 2f $ wire load
-Cw_en0 en0 vss 2f $ wire load
-Cw_en1 en1 vss 2f $ wire load
-Cw_en2 en2 vss 2f $ wire load
-Cw_en3 en3 vss 2f $ wire load
-Cw_en4 en4 vss 2f $ wire load
-Cw_en5 en5 vss 2f $ wire load
-Cw_en0_b en0_b vss 2f $ wire load
-Cw_en1_b en1_b vss 2f $ wire load
-Cw_en2_b en2_b vss 2f $ wire load
-Cw_en3_b en3_b vss 2f $ wire load
-Cw_en4_b en4_b vss 2f $ wire load
-Cw_en5_b en5_b vss 2f $ wire load
-
 .ends mirrors

@@ -97,3 +97,15 @@ Slots in the pSD of the steering's PMOS row
 -------------------------------------------
 
 The first drawing of the steering switches failed the kit's DRC with two pSD.b errors (0.31 um) inside the isrc well (`signoff run signoff/steering.toml --only drc,lvs,pex`). Each PMOS PCell draws its own pSD, 0.18 um beyond the active along the row and 0.3 um beyond it at the ends of the fingers. With XMD2, XMP1 and XMP2 placed 0.42 um apart, slots of 0.06 um remained between neighbours. A cover with a margin of 0.18 um all round still left slots at the ends of the fingers. One pSD rectangle now covers the whole row with the PCell's own margins, and the block passes DRC and LVS.
+
+Well tie rail outside the generated buried layer
+------------------------------------------------
+
+The first drawing of the mirrors failed NBL.b at both ends of the well tie rail under the cascodes. The kit's deck derives an nBuLay region from every NWell shrunk by 1 um and joins it to the nBuLay that each ntap1 draws. The rail ran to within 0.3 um of its well's edge, so its own nBuLay stood out of the derived region and left a notch of 0.88 um against the derived region of the array below, where 1.5 um is the least. The rail now stops 1 um inside its well, and the sources that it feeds reach it on Metal1 as before.
+
+Discharge wire beside the replica loop
+--------------------------------------
+
+On the first extracted mirrors the power bench gave 402.54 ns at code 32, against 390.45 ns with the schematic mirrors (sign-off simulation at tt, 27 C, both with the park feed and the extracted buffer). The isnk wire ran beside the sense and vbn wires from the sink cascode to the right edge and up the side, with 38.8 fF to sense and 21.1 fF to vbn. isnk steps at every reversal, and the coupled charge moved the replica loop's nodes, which then settle with the loop's time constant. With only those two capacitances moved to ground in the extracted netlist the period fell to 398.1 ns, and with no wiring capacitance at all to 390.5 ns (same bench, run by hand).
+
+isnk now runs above the sense wire in the NMOS section and beside vdd on the side, which leaves 9.6 fF to sense and 4.4 fF to vbn. Code 32 now gives 397.32 ns on the extracted mirrors (same sign-off simulation). The remaining 6.9 ns come from the rest of the wiring capacitance and were not traced further.

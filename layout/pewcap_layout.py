@@ -207,6 +207,27 @@ class Block:
             reach = 0.25 if tall or low < level < high else half + 0.01
             self.rect(order[level], x - half - METAL_OVER_VIA, y - reach, x + half + METAL_OVER_VIA, y + reach)
 
+    def gate_contact(self, device, index, y, x=None):
+        """Extend a long gate finger past its active to a poly contact centred at height y."""
+        x1, y1, x2, y2 = device.gates[index]
+        x = snap(x1 + CONT / 2 + POLY_OVER_CONT) if x is None else x
+        if y > y2:
+            self.rect("GatPoly", x1, y2 - 0.01, x2, y)
+        else:
+            self.rect("GatPoly", x1, y, x2, y1 + 0.01)
+        self.poly_contact(x, y)
+        return x
+
+    def tie_dummy(self, device, rail_y, contact_y):
+        """Tie every strip of a dummy to the rail, and each gate over the active to the strip on its left."""
+        for index, strip in enumerate(device.strips):
+            self.vwire("Metal1", device.centre(index), rail_y, strip[3])
+        for index in range(len(device.gates)):
+            x = self.gate_contact(device, index, contact_y)
+            left = device.strips[index]
+            self.vwire("Metal1", device.centre(index), left[1], contact_y)
+            self.hwire("Metal1", left[0], x + CONT / 2, contact_y, CONT + 2 * METAL1_OVER_CONT)
+
     def pin(self, net, layer, x1, y1, x2, y2):
         """Label a port on metal, with its pin shape, in the top cell."""
         self.rect(layer + ".pin", x1, y1, x2, y2)
@@ -215,7 +236,49 @@ class Block:
         self.cell.shapes(self.layer(layer + ".text")).insert(text)
 
 
-def inverter_column(block, name, x, wn, wp, nmos_top, pmos_bottom, contact_y):
+def bar_row(block, units, rail_y, active_y, tracks, diodes=()):
+    """Gates joined by a poly bar under the actives, even strips down to the rail, odd strips up to tracks.
+
+    Each odd strip gets a contact on the bar below it, where no strip crosses, and a
+    Metal2 line joins the contacts. Returns the span of each track and the bar's height.
+    """
+    bar_bottom, bar_top = active_y - 0.7, active_y - 0.38
+    bar_y = snap(active_y - 0.54)
+    spans = {}
+    for device, net in units:
+        for gate in device.gates:
+            block.rect("GatPoly", gate[0], bar_top - 0.02, gate[2], gate[1] + 0.01)
+        for index, strip in enumerate(device.strips):
+            x = device.centre(index)
+            if index % 2 == 0:
+                block.vwire("Metal1", x, rail_y, strip[3])
+                continue
+            block.vwire("Metal1", x, strip[1], tracks[net])
+            block.via("Metal1", "Metal2", x, tracks[net])
+            block.poly_contact(x, bar_y)
+            block.via("Metal1", "Metal2", x, bar_y)
+            # Widen the pad to the Metal1 area rule
+            block.rect("Metal1", x - 0.145, bar_y - 0.18, x + 0.145, bar_y + 0.18)
+            if net in diodes:
+                block.vwire("Metal1", x, bar_y, strip[1])
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    gates = [gate for device, _ in units for gate in device.gates]
+    contacts = [x for low, high in spans.values() for x in (low, high)]
+    block.rect("GatPoly", min(min(gate[0] for gate in gates), min(contacts) - 0.15), bar_bottom,
+               max(max(gate[2] for gate in gates), max(contacts) + 0.15), bar_top)
+    block.hwire("Metal2", min(contacts) - 0.145, max(contacts) + 0.145, bar_y)
+    for net, (low, high) in spans.items():
+        block.hwire("Metal2", low - 0.145, high + 0.145, tracks[net])
+    return spans, bar_y
+
+
+def after(device, gap):
+    """Left edge of the next device, gap um right of this one's active."""
+    return snap(device.strips[-1][2] + 0.07 + gap)
+
+
+def inverter_column(block, name, x, wn, wp, nmos_top, pmos_bottom, contact_y, join=True):
     """NMOS under PMOS with one shared gate, sources left and drains right."""
     n = block.mos(name + "_n", "nmos", wn, 0.13, x, nmos_top - wn)
     p = block.mos(name + "_p", "pmos", wp, 0.13, x, pmos_bottom)
@@ -227,8 +290,8 @@ def inverter_column(block, name, x, wn, wp, nmos_top, pmos_bottom, contact_y):
     block.poly_contact(x + 0.22, contact_y)
 
     # Join the drains across the gap
-    drain = n.centre(1)
-    block.vwire("Metal1", drain, n.strip(1)[1], p.strip(1)[3])
+    if join:
+        block.vwire("Metal1", n.centre(1), n.strip(1)[1], p.strip(1)[3])
     return n, p
 
 
@@ -463,7 +526,515 @@ def draw_steering(layout):
     return block
 
 
-DRAWN = {"buffer": draw_buffer, "steering": draw_steering}
+
+
+# Mirrors
+
+# Unit array: rows of slots, each a pair of unit fingers around their shared
+# drain, or a single finger beside a dummy
+ROWS = 9
+COLUMNS = 11
+SLOT = 13.94
+PAIRS = {"ref": 8, "park": 8, "fix": 29, "sref": 20, "bit5": 16, "bit4": 8, "bit3": 4, "bit2": 2, "bit1": 1}
+ARRAY_NETS = ["pref_s", "fix_s", "bit0_s", "bit1_s", "bit2_s", "bit3_s", "bit4_s", "bit5_s", "sref_s", "park_s"]
+
+# Cascodes in one row over the array: name, w, l, ng, net of the even strips, net of the odd strips
+CASCODES = [
+    ("XPbpd", 1.0, 2.6, 1, "vdd", "vbpd_s"),
+    ("XPbpd_c", 4.0, 0.5, 1, "vbpd_s", "vbpd"),
+    ("XPref_c", 4.0, 0.5, 1, "pref_s", "pref"),
+    ("XPpark_c", 4.0, 0.5, 1, "park_s", "ipark"),
+    ("XPsref_c", 10.2, 0.5, 3, "sref_s", "sense"),
+    ("XPfix_c", 14.6, 0.5, 4, "fix_s", "isrc"),
+    ("XPbit5_c", 8.0, 0.5, 2, "bit5_s", "bit5"),
+    ("XPbit4_c", 4.0, 0.5, 1, "bit4_s", "bit4"),
+    ("XPbit3_c", 2.0, 0.5, 1, "bit3_s", "bit3"),
+    ("XPbit2_c", 1.0, 0.5, 1, "bit2_s", "bit2"),
+    ("XPbit1_c", 0.5, 0.5, 1, "bit1_s", "bit1"),
+    ("XPbit0_c", 0.25, 0.5, 1, "bit0_s", "bit0"),
+]
+SOURCE_TRACKS = ["vbpd_s", "pref_s", "park_s", "sref_s", "fix_s", "bit5_s", "bit4_s", "bit3_s", "bit2_s", "bit1_s",
+                 "bit0_s"]
+OUTPUT_TRACKS = ["vbn", "vbpd", "pref", "ipark", "sense", "isrc", "bit5", "bit4", "bit3", "bit2", "bit1", "bit0"]
+
+
+def drain_net(name):
+    return "pref_s" if name == "ref" else name + "_s"
+
+
+def array_plan():
+    """Contents of every (row, column) slot, point-symmetric about the centre slot."""
+    row, column = ROWS // 2, COLUMNS // 2
+    plan = {(row, column): "halves", (row - 1, column): "bit0", (row + 1, column): "bit1",
+            (row - 1, column - 1): "bit2", (row + 1, column + 1): "bit2"}
+    for slot in ((row - 1, column + 1), (row + 1, column - 1), (row, column - 1), (row, column + 1)):
+        plan[slot] = "bit3"
+
+    # The odd pair of the fixed part and a dummy pair take opposite corners
+    plan[(0, 0)] = "fix"
+    plan[(ROWS - 1, COLUMNS - 1)] = "spare"
+
+    # Spread the rest along a snake through the lower half, mirrored through the centre
+    half = [(r, c) for r in range(ROWS) for c in range(COLUMNS)
+            if r * COLUMNS + c < row * COLUMNS + column and (r, c) not in plan]
+    half.sort(key=lambda slot: (slot[0], slot[1] if slot[0] % 2 == 0 else -slot[1]))
+    shares = {"fix": 14, "sref": 10, "bit5": 8, "ref": 4, "park": 4, "bit4": 4}
+    assert sum(shares.values()) == len(half)
+    placed = dict.fromkeys(shares, 0)
+    for count, slot in enumerate(half, start=1):
+        name = max(shares, key=lambda device: shares[device] * count / len(half) - placed[device])
+        placed[name] += 1
+        plan[slot] = name
+        plan[(ROWS - 1 - slot[0], COLUMNS - 1 - slot[1])] = name
+
+    counted = {}
+    for name in plan.values():
+        counted[name] = counted.get(name, 0) + 1
+    assert all(counted[name] == count for name, count in PAIRS.items()), counted
+    return plan
+
+
+def row_nets(plan, row):
+    nets = set()
+    for column in range(COLUMNS):
+        name = plan[(row, column)]
+        nets |= {"halves": {"fix_s", "sref_s"}, "spare": set()}.get(name, {drain_net(name)})
+    return sorted(nets, key=ARRAY_NETS.index)
+
+
+def unit_row(block, plan, row, rail, active, tracks, left, first, right):
+    """One row of unit fingers with a dummy at each end; returns the track spans and the bar height."""
+    rail_y = rail + 0.5
+    dummies = [block.mos(f"dummy_{row}_left", "pmos", 0.5, 6.0, left, active),
+               block.mos(f"dummy_{row}_right", "pmos", 0.5, 6.0, right, active)]
+    units = []
+    for column in range(COLUMNS):
+        name = plan[(row, column)]
+        x = first + column * SLOT
+        tag = f"{row}_{column}"
+        if name == "halves":
+            units.append((block.mos("XPfix_half_" + tag, "pmos", 0.25, 6.0, x, active), "fix_s"))
+            units.append((block.mos("XPsref_half_" + tag, "pmos", 0.25, 6.0, x + 6.96, active), "sref_s"))
+        elif name == "bit0":
+            units.append((block.mos("XPbit0_" + tag, "pmos", 0.5, 6.0, x, active), "bit0_s"))
+            dummies.append(block.mos("dummy_" + tag, "pmos", 0.5, 6.0, x + 6.96, active))
+        elif name == "spare":
+            dummies.append(block.mos("dummy_" + tag, "pmos", 1.0, 6.0, x, active, ng=2))
+        else:
+            units.append((block.mos(f"XP{name}_{tag}", "pmos", 1.0, 6.0, x, active, ng=2), drain_net(name)))
+
+    # Dummies are tied to vdd above the row, clear of the pref bar below it
+    for device in dummies:
+        block.tie_dummy(device, rail_y, active + 0.9)
+    return bar_row(block, units, rail_y, active, tracks)
+
+
+def cascode_row(block, base, bus, riser):
+    """PMOS cascodes on one vbpd bar, sources down to tracks from the buses, drains up to output tracks."""
+    rail_y = base + 0.5
+    sources = {net: snap(base + 1.5 + 0.44 * index) for index, net in enumerate(SOURCE_TRACKS)}
+    active = snap(sources[SOURCE_TRACKS[-1]] + 0.58)
+    bar_bottom, bar_top = active + 4.38, active + 4.7
+    bar_y = snap(active + 4.54)
+    outputs = {net: snap(bar_top + 0.5 + 0.44 * index) for index, net in enumerate(OUTPUT_TRACKS)}
+    spans = {}
+
+    def reach(net, x):
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+
+    # Place the cascodes and the cascode bias stack
+    x = 138.0
+    gates = []
+    for name, w, l, ng, even, odd in CASCODES:
+        device = block.mos(name, "pmos", w, l, x, active, ng=ng)
+        x = after(device, 0.6)
+        for gate in device.gates:
+            block.rect("GatPoly", gate[0], gate[3] - 0.01, gate[2], bar_bottom + 0.02)
+            gates.append(gate)
+        for index, strip in enumerate(device.strips):
+            net = even if index % 2 == 0 else odd
+            sx = device.centre(index)
+            if net == "vdd":
+                block.vwire("Metal1", sx, rail_y, strip[3])
+            elif net in sources:
+                block.vwire("Metal1", sx, sources[net], strip[3])
+                block.via("Metal1", "Metal2", sx, sources[net])
+                reach(net, sx)
+            else:
+                block.vwire("Metal1", sx, strip[1], outputs[net])
+                block.via("Metal1", "Metal2", sx, outputs[net])
+                reach(net, sx)
+                if net == "vbpd":
+                    block.poly_contact(sx, bar_y)
+    block.rect("GatPoly", min(gate[0] for gate in gates), bar_bottom, max(gate[2] for gate in gates), bar_top)
+    block.rect("pSD", 137.82, active - 0.3, x - 0.42, active + 4.3)
+
+    # Place the NMOS cascode bias source, its gate contacted under the active and taken to the pref bus
+    source = block.mos("XPbn", "pmos", 2.0, 1.0, x + 0.2, active)
+    assert after(source, 0.3) < bus["pref_s"] - 0.3
+    block.vwire("Metal1", source.centre(0), rail_y, source.strip(0)[3])
+    gate_x = snap((source.gates[0][0] + source.gates[0][2]) / 2)
+    block.gate_contact(source, 0, active - 0.45, gate_x)
+    block.hwire("Metal1", gate_x - 0.08, bus["pref"], active - 0.45, 0.26)
+    block.via("Metal1", "Metal3", bus["pref"], active - 0.45, tall=True)
+    drain = source.centre(1)
+    block.vwire("Metal1", drain, source.strip(1)[1], outputs["vbn"])
+    block.via("Metal1", "Metal2", drain, outputs["vbn"])
+    reach("vbn", drain)
+
+    # Tracks, out to the buses and lines at the right
+    for net, (low, high) in spans.items():
+        y = sources.get(net, outputs.get(net))
+        block.hwire("Metal2", low - 0.145, high + 0.145, y)
+    for net in ARRAY_NETS:
+        block.hwire("Metal2", spans[net][1], bus[net] + 0.145, sources[net])
+        block.via("Metal2", "Metal3", bus[net], sources[net])
+    for net, target in (("vbpd", riser["vbpd"]), ("pref", bus["pref"]), ("sense", riser["sense"]),
+                        ("vbn", riser["vbn"])):
+        block.hwire("Metal2", spans[net][1], target + 0.145, outputs[net])
+        block.via("Metal2", "Metal3", target, outputs[net])
+
+    # Well tie rail, fed from the vdd line at the right. The tie stops 1 um inside
+    # the well, because the deck derives an nBuLay from the well 1 um in, and the
+    # tie's own nBuLay must not stand out of it.
+    right = after(source, 0.3)
+    block.ntap(138.5, base, right - 140.0, 1.0)
+    block.hwire("Metal1", 137.5, riser["vdd"] + 0.145, rail_y, 0.8)
+    block.via("Metal1", "Metal3", riser["vdd"], rail_y, tall=True)
+    block.rect("NWell", 137.2, base - 0.3, right + 0.3, bar_top + 0.2)
+    return {"tracks": outputs, "sources": sources, "spans": spans}
+
+
+def switch_band(block, base, left, strap, height):
+    """Trim inverters and bit switches: NMOS over a substrate tie rail, PMOS under a well tie rail."""
+    rail_y = base + 0.3
+    nmos_top = base + 1.6
+    contact_y = base + 2.9
+    pmos_bottom = base + 4.4
+    tap_bottom = pmos_bottom + 1.6
+    # en_b, en, isnk and isrc; the upper two clear the trim via stacks
+    tracks = [snap(base + offset) for offset in (2.15, 2.65, 3.5, 4.0)]
+    group = 6.6
+    right = left + 5 * group + 4.8 + 0.81
+    isnk_x, isrc_x = snap(right + 0.9), snap(right + 1.5)
+    bits, trims = {}, {}
+    isnk_from = isrc_from = None
+    for index in range(6):
+        bit = 5 - index
+        xa = left + index * group
+        xb, xc, xd = xa + 1.6, xa + 3.2, xa + 4.8
+        na, pa = inverter_column(block, f"inv{bit}a", xa, 0.5, 1.0, nmos_top, pmos_bottom, contact_y)
+        nb, pb = inverter_column(block, f"inv{bit}b", xb, 0.5, 1.0, nmos_top, pmos_bottom, contact_y)
+        nc, pc = inverter_column(block, f"switch{bit}", xc, 0.3, 0.5, nmos_top, pmos_bottom, contact_y, join=False)
+        pd = block.mos(f"XPoff{bit}", "pmos", 0.5, 0.13, xd, pmos_bottom)
+
+        # Inverter supplies
+        for n, p in ((na, pa), (nb, pb)):
+            block.vwire("Metal1", n.centre(0), rail_y, n.strip(0)[3])
+            block.vwire("Metal1", p.centre(0), p.strip(0)[1], tap_bottom + 0.5)
+
+        # Trim input up to the top edge
+        block.via("Metal1", "Metal3", xa + 0.22, contact_y, tall=True)
+        block.vwire("Metal3", xa + 0.22, contact_y, height)
+        trims[bit] = xa + 0.22
+
+        # Gate of the lone PMOS switch, contacted in the gap like the columns
+        gate = pd.gates[0]
+        block.rect("GatPoly", gate[0], contact_y - 0.15, gate[2], gate[1] + 0.01)
+        block.rect("GatPoly", xd + 0.09, contact_y - 0.15, gate[2], contact_y + 0.15)
+        block.poly_contact(xd + 0.22, contact_y)
+
+        # Enables
+        for x, track in ((xb + 0.22, 0), (xc + 0.22, 0), (xd + 0.22, 1)):
+            block.vwire("Metal1", x, tracks[track], contact_y)
+            block.via("Metal1", "Metal2", x, tracks[track])
+        block.via("Metal1", "Metal2", na.centre(1), tracks[0])
+        block.via("Metal1", "Metal2", nb.centre(1), tracks[1])
+        block.hwire("Metal2", na.centre(1) - 0.145, xc + 0.22 + 0.145, tracks[0])
+        block.hwire("Metal2", nb.centre(1) - 0.145, xd + 0.22 + 0.145, tracks[1])
+
+        # Switched outputs
+        block.vwire("Metal1", nc.centre(1), nc.strip(1)[1], tracks[2])
+        block.via("Metal1", "Metal2", nc.centre(1), tracks[2])
+        block.vwire("Metal1", pd.centre(1), tracks[2], pd.strip(1)[3])
+        block.via("Metal1", "Metal2", pd.centre(1), tracks[2])
+        block.vwire("Metal1", pc.centre(1), tracks[3], pc.strip(1)[3])
+        block.via("Metal1", "Metal2", pc.centre(1), tracks[3])
+        isnk_from = isnk_from or nc.centre(1)
+        isrc_from = isrc_from or pc.centre(1)
+
+        # Bit current in on Metal3 to the three switches
+        ny = snap((nc.strip(0)[1] + nc.strip(0)[3]) / 2)
+        py = snap((pc.strip(0)[1] + pc.strip(0)[3]) / 2)
+        for x, y in ((nc.centre(0), ny), (pc.centre(0), py), (pd.centre(0), py)):
+            block.via("Metal1", "Metal3", x, y)
+            block.rect("Metal1", x - 0.145, y - 0.18, x + 0.145, y + 0.18)
+        block.vwire("Metal3", nc.centre(0), ny, py)
+        block.hwire("Metal3", nc.centre(0) - 0.1, pd.centre(0) + 0.1, py)
+        bits[bit] = (nc.centre(0), ny)
+
+    # Switched currents out on Metal3
+    block.hwire("Metal2", isnk_from - 0.145, isnk_x + 0.145, tracks[2])
+    block.via("Metal2", "Metal3", isnk_x, tracks[2])
+    block.hwire("Metal2", isrc_from - 0.145, isrc_x + 0.145, tracks[3])
+    block.via("Metal2", "Metal3", isrc_x, tracks[3])
+
+    # Rails and well, out to the ring and the vdd strap
+    block.ptap(left - 0.5, base, right - left + 1.0, 0.6)
+    block.hwire("Metal1", 0.25, right + 0.5, rail_y, 0.5)
+    block.ntap(left - 0.5, tap_bottom, right - left + 1.0, 1.0)
+    block.hwire("Metal1", strap - 0.2, right + 0.5, tap_bottom + 0.5, 0.8)
+    block.via("Metal1", "Metal2", strap, tap_bottom + 0.5)
+    block.rect("NWell", left - 0.8, pmos_bottom - 0.31, right + 0.8, tap_bottom + 1.24)
+    return {"bits": bits, "trims": trims, "isnk": (isnk_x, tracks[2]), "isrc": (isrc_x, tracks[3]),
+            "vdd": tap_bottom + 0.5}
+
+
+def nmos_section(block, bus, riser, width):
+    """Sink and replica with their cascodes, the ibias copies and the replica loop."""
+    ring_y = 0.25
+    ports = {}
+
+    # Sink row: the sink and its replica side by side in one orientation
+    row_y = 1.6
+    dummy_left = block.mos("dummy_sink_left", "nmos", 4.0, 5.0, 1.5, row_y)
+    sink = block.mos("XNsink", "nmos", 36.0, 5.0, after(dummy_left, 0.3), row_y, ng=9)
+    replica = block.mos("XNrep", "nmos", 12.0, 5.0, after(sink, 0.3), row_y, ng=3)
+    dummy_right = block.mos("dummy_sink_right", "nmos", 4.0, 5.0, after(replica, 0.3), row_y)
+    for dummy in (dummy_left, dummy_right):
+        block.tie_dummy(dummy, ring_y, row_y + 4.4)
+    middle = {"sink_s": 6.5, "rep_s": 6.94}
+    spans, bar_y = bar_row(block, [(sink, "sink_s"), (replica, "rep_s")], ring_y, row_y, middle)
+    gate_x = 80.0
+    block.hwire("Metal2", spans["rep_s"][1], gate_x + 0.145, bar_y)
+    block.via("Metal2", "Metal3", gate_x, bar_y)
+
+    # Cascode row above, gates on a vbn bar over the actives
+    cascode_y = 7.4
+    sink_cascode = block.mos("XNsink_c", "nmos", 90.0, 2.0, 10.0, cascode_y, ng=9)
+    replica_cascode = block.mos("XNrep_c", "nmos", 30.0, 2.0, after(sink_cascode, 0.5), cascode_y, ng=3)
+    bar_bottom, bar_top = cascode_y + 10.38, cascode_y + 10.7
+    vbn_y = snap(cascode_y + 10.54)
+    # isnk swings at every reversal, so it runs apart from the loop's nodes
+    outputs = {"sense": 18.6, "isnk": 19.5}
+    reach = {net: list(span) for net, span in spans.items()}
+    contacts = []
+    for device, source, drain in ((sink_cascode, "sink_s", "isnk"), (replica_cascode, "rep_s", "sense")):
+        for gate in device.gates:
+            block.rect("GatPoly", gate[0], gate[3] - 0.01, gate[2], bar_bottom + 0.02)
+        for index, strip in enumerate(device.strips):
+            x = device.centre(index)
+            if index % 2 == 0:
+                block.vwire("Metal1", x, middle[source], strip[3])
+                block.via("Metal1", "Metal2", x, middle[source])
+                block.poly_contact(x, vbn_y)
+                block.via("Metal1", "Metal2", x, vbn_y)
+                block.rect("Metal1", x - 0.145, vbn_y - 0.18, x + 0.145, vbn_y + 0.18)
+                contacts.append(x)
+                reach[source] = [min(reach[source][0], x), max(reach[source][1], x)]
+            else:
+                block.vwire("Metal1", x, strip[1], outputs[drain])
+                block.via("Metal1", "Metal2", x, outputs[drain])
+                reach.setdefault(drain, [x, x])
+                reach[drain] = [min(reach[drain][0], x), max(reach[drain][1], x)]
+    block.rect("GatPoly", min(contacts) - 0.15, bar_bottom, replica_cascode.gates[-1][2], bar_top)
+    for net in middle:
+        block.hwire("Metal2", reach[net][0] - 0.145, reach[net][1] + 0.145, middle[net])
+    block.hwire("Metal2", min(contacts) - 0.145, riser["vbn"] + 0.145, vbn_y)
+    block.via("Metal2", "Metal3", riser["vbn"], vbn_y)
+    for net, y in outputs.items():
+        block.hwire("Metal2", reach[net][0] - 0.145, width, y)
+        block.via("Metal2", "Metal3", riser[net], y)
+        ports[net] = y
+
+    # Copies of ibias in two rows, one on the ring and one on a rail of its own
+    a_left = block.mos("dummy_bias_a_left", "nmos", 0.5, 8.0, 82.0, row_y)
+    diode = block.mos("XNin", "nmos", 2.5, 8.0, after(a_left, 0.3), row_y, ng=5)
+    reference = block.mos("XNref", "nmos", 0.52, 8.0, after(diode, 0.3), row_y)
+    a_right = block.mos("dummy_bias_a_right", "nmos", 0.5, 8.0, after(reference, 0.3), row_y)
+    for dummy in (a_left, a_right):
+        block.tie_dummy(dummy, ring_y, row_y + 0.9)
+    row_a = {"ibias": 2.6, "pref": 3.04}
+    spans, _ = bar_row(block, [(diode, "ibias"), (reference, "pref")], ring_y, row_y, row_a, diodes=("ibias",))
+    jumper = 90.3
+    block.hwire("Metal2", jumper - 0.145, width, row_a["ibias"])
+    block.via("Metal2", "Metal3", jumper, row_a["ibias"])
+    block.hwire("Metal2", spans["pref"][1], bus["pref"] + 0.145, row_a["pref"])
+    block.via("Metal2", "Metal3", bus["pref"], row_a["pref"])
+    ports["ibias"] = row_a["ibias"]
+
+    block.ptap(81.0, 3.6, 93.0, 0.6)
+    block.hwire("Metal1", 81.0, width - 0.25, 3.9, 0.5)
+    row_b_y = 5.3
+    b_left = block.mos("dummy_bias_b_left", "nmos", 0.5, 8.0, 82.0, row_b_y)
+    comparator = block.mos("XNcomp", "nmos", 2.5, 8.0, after(b_left, 0.3), row_b_y, ng=5)
+    cascode_bias = block.mos("XNbpd", "nmos", 0.5, 8.0, after(comparator, 0.3), row_b_y)
+    b_right = block.mos("dummy_bias_b_right", "nmos", 0.5, 8.0, after(cascode_bias, 0.3), row_b_y)
+    for dummy in (b_left, b_right):
+        block.tie_dummy(dummy, 3.9, row_b_y + 0.9)
+    row_b = {"icomp": 6.3, "vbpd": 6.74}
+    spans, bar_y = bar_row(block, [(comparator, "icomp"), (cascode_bias, "vbpd")], 3.9, row_b_y, row_b)
+    block.hwire("Metal2", jumper - 0.145, spans["icomp"][0], bar_y)
+    block.via("Metal2", "Metal3", jumper, bar_y)
+    block.vwire("Metal3", jumper, row_a["ibias"], bar_y)
+    block.hwire("Metal2", spans["icomp"][1], width, row_b["icomp"])
+    block.hwire("Metal2", spans["vbpd"][1], riser["vbpd"] + 0.145, row_b["vbpd"])
+    block.via("Metal2", "Metal3", riser["vbpd"], row_b["vbpd"])
+    ports["icomp"] = row_b["icomp"]
+
+    # Replica loop: load, follower, cascode bias diode and the loop capacitor
+    block.ptap(81.0, 7.3, 93.0, 0.6)
+    block.hwire("Metal1", 81.0, width - 0.25, 7.6, 0.5)
+    rail_y = 7.6
+    loop_y = 8.6
+    lines = {"nsink_g": 14.6, "vdd": 16.06, "sense_fb": 16.5}
+    load = block.mos("XNload", "nmos", 5.0, 1.5, 82.0, loop_y)
+    follower = block.mos("XNfollow", "nmos", 2.0, 2.0, after(load, 0.8), loop_y)
+    bias_diode = block.mos("XNbn", "nmos", 2.4, 8.0, after(follower, 0.8), loop_y)
+    capacitor = block.mos("XNcap", "nmos", 14.0, 5.0, after(bias_diode, 0.8), loop_y, ng=2)
+
+    # The load is a diode on the sink gate
+    block.vwire("Metal1", load.centre(0), rail_y, load.strip(0)[3])
+    contact_y = loop_y + 5.4
+    x = block.gate_contact(load, 0, contact_y)
+    block.hwire("Metal1", x - 0.08, load.strip(1)[2], contact_y, 0.26)
+    block.vwire("Metal1", load.centre(1), load.strip(1)[1], lines["nsink_g"])
+    block.via("Metal1", "Metal2", load.centre(1), lines["nsink_g"])
+
+    # The follower drives the sink gate from vdd
+    block.vwire("Metal1", follower.centre(0), follower.strip(0)[1], lines["nsink_g"])
+    block.via("Metal1", "Metal2", follower.centre(0), lines["nsink_g"])
+    block.vwire("Metal1", follower.centre(1), follower.strip(1)[1], lines["vdd"])
+    block.via("Metal1", "Metal2", follower.centre(1), lines["vdd"])
+    x = snap((follower.gates[0][0] + follower.gates[0][2]) / 2)
+    block.gate_contact(follower, 0, loop_y + 2.4, x)
+    block.vwire("Metal1", x, loop_y + 2.4, lines["sense_fb"])
+    block.via("Metal1", "Metal2", x, lines["sense_fb"])
+    block.hwire("Metal2", gate_x - 0.145, follower.centre(0) + 0.145, lines["nsink_g"])
+    block.via("Metal2", "Metal3", gate_x, lines["nsink_g"])
+    block.vwire("Metal3", gate_x, 1.06, lines["nsink_g"])
+    block.hwire("Metal2", follower.centre(1) - 0.145, riser["vdd"] + 0.145, lines["vdd"])
+    block.via("Metal2", "Metal3", riser["vdd"], lines["vdd"])
+    block.hwire("Metal2", x - 0.145, width, lines["sense_fb"])
+    ports["sense_fb"] = lines["sense_fb"]
+
+    # The cascode bias diode
+    block.vwire("Metal1", bias_diode.centre(0), rail_y, bias_diode.strip(0)[3])
+    contact_y = loop_y + 2.8
+    x = block.gate_contact(bias_diode, 0, contact_y, snap(bias_diode.gates[0][2] - 0.15))
+    block.hwire("Metal1", x - 0.08, bias_diode.strip(1)[2], contact_y, 0.26)
+    block.vwire("Metal1", bias_diode.centre(1), bias_diode.strip(1)[1], vbn_y)
+    block.via("Metal1", "Metal2", bias_diode.centre(1), vbn_y)
+
+    # The loop capacitor, both gates on one contact up to sense
+    for index in range(3):
+        block.vwire("Metal1", capacitor.centre(index), rail_y, capacitor.strip(index)[3])
+    gates = capacitor.gates
+    block.rect("GatPoly", gates[0][0], gates[0][3] - 0.01, gates[1][2], gates[0][3] + 0.37)
+    x = snap((gates[0][0] + gates[0][2]) / 2)
+    contact_y = snap(gates[0][3] + 0.18)
+    block.poly_contact(x, contact_y)
+    block.vwire("Metal1", x, contact_y, outputs["sense"])
+    block.via("Metal1", "Metal2", x, outputs["sense"])
+    return {"pref": row_a["pref"], "vdd": lines["vdd"], "vbpd": row_b["vbpd"], "vbn": vbn_y,
+            "sense": outputs["sense"], "isnk": outputs["isnk"], "ports": ports}
+
+
+def draw_mirrors(layout):
+    block = Block(layout, "mirrors")
+    plan = array_plan()
+    width = 179.1
+    height = 96.0
+
+    # Metal3 on the right: the array buses, then the lines down to the NMOS
+    bus = {net: 169.9 + 0.5 * index for index, net in enumerate(ARRAY_NETS)}
+    bus["pref"] = 175.0
+    riser = {"vbpd": 175.6, "vbn": 176.1, "sense": 176.6, "vdd": 177.1, "isnk": 177.6}
+    strap = 1.5
+
+    # Unit array
+    row_bottom = 20.6
+    pitch = 3.3 + 0.44 * (max(len(row_nets(plan, row)) for row in range(ROWS)) - 1)
+    left = 2.5
+    first = left + 6.68 + 0.24
+    right = first + COLUMNS * SLOT
+    array_right = right + 6.68
+    lowest = {}
+    for row in range(ROWS):
+        rail = row_bottom + row * pitch
+        active = rail + 1.9
+        tracks = {net: snap(active + 1.1 + 0.44 * index) for index, net in enumerate(row_nets(plan, row))}
+        spans, bar_y = unit_row(block, plan, row, rail, active, tracks, left, first, right)
+        for net, (low, high) in spans.items():
+            block.hwire("Metal2", high, bus[net] + 0.145, tracks[net])
+            block.via("Metal2", "Metal3", bus[net], tracks[net])
+            lowest.setdefault(net, tracks[net])
+        block.hwire("Metal2", max(high for _, high in spans.values()), bus["pref"] + 0.145, bar_y)
+        block.via("Metal2", "Metal3", bus["pref"], bar_y)
+
+        # Well ties under the sources, joined at the strap on the left
+        block.ntap(left - 1.3, rail, array_right - left + 1.6, 1.0)
+        end = riser["vdd"] + 0.145 if row == 0 else array_right + 0.3
+        block.hwire("Metal1", strap - 0.2, end, rail + 0.5, 0.8)
+        block.via("Metal1", "Metal2", strap, rail + 0.5)
+        if row == 0:
+            block.via("Metal1", "Metal3", riser["vdd"], rail + 0.5, tall=True)
+    array_top = row_bottom + ROWS * pitch
+    block.rect("NWell", left - 1.5, row_bottom - 0.24, array_right + 0.5, array_top - 0.12)
+
+    # Cascodes over the array, switches to their left
+    top = cascode_row(block, array_top, bus, riser)
+    switches = switch_band(block, array_top + 0.38, 92.0, strap, height)
+
+    # Bits down to their switches, switched currents out
+    for bit, (x, y) in switches["bits"].items():
+        net = f"bit{bit}"
+        block.hwire("Metal2", x - 0.145, top["spans"][net][0], top["tracks"][net])
+        block.via("Metal2", "Metal3", x, top["tracks"][net])
+        block.vwire("Metal3", x, y, top["tracks"][net])
+    x, y = switches["isrc"]
+    block.hwire("Metal2", x - 0.145, top["spans"]["isrc"][0], top["tracks"]["isrc"])
+    block.via("Metal2", "Metal3", x, top["tracks"]["isrc"])
+    block.vwire("Metal3", x, y, height)
+    block.pin("isrc", "Metal3", x - 0.1, height - 0.4, x + 0.1, height)
+    x, y = switches["isnk"]
+    isnk_y = top["tracks"]["bit0"] + 0.46
+    block.vwire("Metal3", x, y, isnk_y)
+    block.via("Metal2", "Metal3", x, isnk_y)
+    block.hwire("Metal2", x - 0.145, riser["isnk"] + 0.145, isnk_y)
+    block.via("Metal2", "Metal3", riser["isnk"], isnk_y)
+
+    # NMOS below the array
+    bottom = nmos_section(block, bus, riser, width)
+
+    # Buses and lines
+    for net in ARRAY_NETS:
+        block.vwire("Metal3", bus[net], lowest[net], top["sources"][net])
+    block.vwire("Metal3", bus["pref"], bottom["pref"], top["tracks"]["pref"])
+    block.vwire("Metal3", riser["vdd"], bottom["vdd"], array_top + 0.5)
+    for net in ("vbpd", "vbn", "sense"):
+        block.vwire("Metal3", riser[net], bottom[net], top["tracks"][net])
+    block.vwire("Metal3", riser["isnk"], bottom["isnk"], isnk_y)
+    block.vwire("Metal2", strap, row_bottom + 0.5, switches["vdd"])
+
+    # Substrate ring around the block
+    block.ring("p", 0, 0, width, height)
+
+    # Ports
+    block.pin("vss", "Metal1", 0, 0, width, 0.5)
+    block.pin("vdd", "Metal2", strap - 0.1, row_bottom + 0.6, strap + 0.1, row_bottom + 1.0)
+    for net, y in bottom["ports"].items():
+        block.pin(net, "Metal2", width - 0.4, y - 0.1, width, y + 0.1)
+    y = top["tracks"]["ipark"]
+    block.hwire("Metal2", top["spans"]["ipark"][1], width, y)
+    block.pin("ipark", "Metal2", width - 0.4, y - 0.1, width, y + 0.1)
+    for bit, x in switches["trims"].items():
+        block.pin(f"trim{bit}", "Metal3", x - 0.1, height - 0.4, x + 0.1, height)
+    return block
+
+
+DRAWN = {"buffer": draw_buffer, "steering": draw_steering, "mirrors": draw_mirrors}
 
 
 def main(arguments):
