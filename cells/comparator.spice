@@ -4,18 +4,18 @@
 
 * Mirror icomp into the tails
 xbias icomp icomp vdd vdd sg13_lv_pmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 12 units of 5u/1u take the 5 uA, weak inversion keeps Vdsat low
-xtail tail icomp vdd vdd sg13_lv_pmos w=300u l=1u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u $ 60 units for 25 uA, latch speed rises with it and the output stage takes the rest of the 30 uA
+xtail tail icomp vdd vdd sg13_lv_pmos w=600u l=1u ng=120 as=115.5p ad=114p ps=656.2u pd=645.6u $ 120 units for 50 uA, load mismatch falls as 1/sqrt(I) and the latch speeds up with it
 xtail_out otail icomp vdd vdd sg13_lv_pmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 units, 2 uA bounds the output stage current in both states
 
 * Compare node against vthr
-xinput_node left node tail tail sg13_lv_pmos w=8.1u l=0.25u ng=2 as=2.754p ad=1.539p ps=17.56u pd=8.86u $ sets the window with k and leaves the tail 11 mV above Vdsat at ss, short for little drain capacitance per gm
-xinput_thr right vthr tail tail sg13_lv_pmos w=8.1u l=0.25u ng=2 as=2.754p ad=1.539p ps=17.56u pd=8.86u $ matches xinput_node
+xinput_node left node tail tail sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ sets the window with k, short for little drain capacitance on the latch, W/L 60 leaves the ss tail 90 mV
+xinput_thr right vthr tail tail sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches xinput_node
 
 * Load the pair with diodes and the cross-coupled latch
-xdiode_left left left vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width for the least latch capacitance, length sets the window sigma near 8 mV
-xdiode_right right right vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches xdiode_left
-xcross_left left right vss vss sg13_lv_nmos w=1.2u l=0.4u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ k = 8 fingers of the diode, the smallest k whose window keeps the ss tail headroom
-xcross_right right left vss vss sg13_lv_nmos w=1.2u l=0.4u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u $ matches xcross_left
+xdiode_left left left vss vss sg13_lv_nmos w=0.3u l=0.4u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ two minimum fingers, strong inversion, so the window sigma goes as 1/(L sqrt(I)) and not with W
+xdiode_right right right vss vss sg13_lv_nmos w=0.3u l=0.4u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ matches xdiode_left
+xcross_left left right vss vss sg13_lv_nmos w=2.1u l=0.4u ng=14 as=0.444p ad=0.399p ps=8.32u pd=7.42u $ k = 7 in 14 fingers of the diode's size, less latch capacitance than k = 8
+xcross_right right left vss vss sg13_lv_nmos w=2.1u l=0.4u ng=14 as=0.444p ad=0.399p ps=8.32u pd=7.42u $ matches xcross_left
 
 * Read the latch with small gates
 xread_left mirror left otail vdd sg13_lv_pmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near-minimum gate, under 0.3 fF on the latch node
@@ -29,8 +29,8 @@ xout_p out stage vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 
 * Add estimated routing
 cwire_tail tail vss 3f $ wire load
-cwire_left left vss 2f $ wire load
-cwire_right right vss 2f $ wire load
+cwire_left left vss 3f $ wire load, longer across the 14-finger pairs
+cwire_right right vss 3f $ wire load, longer across the 14-finger pairs
 cwire_otail otail vss 1f $ wire load
 cwire_mirror mirror vss 1f $ wire load
 cwire_stage stage vss 2f $ wire load

@@ -109,3 +109,62 @@ Discharge wire beside the replica loop
 On the first extracted mirrors the power bench gave 402.54 ns at code 32, against 390.45 ns with the schematic mirrors (sign-off simulation at tt, 27 C, both with the park feed and the extracted buffer). The isnk wire ran beside the sense and vbn wires from the sink cascode to the right edge and up the side, with 38.8 fF to sense and 21.1 fF to vbn. isnk steps at every reversal, and the coupled charge moved the replica loop's nodes, which then settle with the loop's time constant. With only those two capacitances moved to ground in the extracted netlist the period fell to 398.1 ns, and with no wiring capacitance at all to 390.5 ns (same bench, run by hand).
 
 isnk now runs above the sense wire in the NMOS section and beside vdd on the side, which leaves 9.6 fF to sense and 4.4 fF to vbn. Code 32 now gives 397.32 ns on the extracted mirrors (same sign-off simulation). The remaining 6.9 ns come from the rest of the wiring capacitance and were not traced further.
+
+Comparator window too wide when slow and hot
+--------------------------------------------
+
+With 30 mismatch samples the window read 224.5 to 257.5 mV at ss, 85 C, 1.08 V and 227 to 259 mV at ss, 85 C, 1.32 V, within 3 mV of the 260 mV limit, while ss, -20 C, 1.08 V read 180 to 212.5 mV (signoff sim of the hysteresis bench, schematic). No locked corner puts slow process and heat together. The window grows by about 23 % from -20 C to 85 C at ss, because the input pair runs near weak inversion from a fixed current, so the trip follows kT/q. The spread between samples came from the loads. Each diode load was one 0.15 um by 0.4 um finger in strong inversion, and its mismatch against the cross-coupled device sets the current ratio at the trip, which gave a sigma of 8.8 mV at typical.
+
+In strong inversion the current mismatch of a load goes as 1/(L sqrt(I)) whatever its width, and a longer load slows the latch. The second cut therefore doubles the latch. It runs a 50 uA tail into two diode fingers and 14 cross-coupled fingers, each 0.15 um by 0.4 um, so the capacitance and the current of the latch nodes grow together and the delay does not grow. The input pair was shortened from 0.25 um to 0.2 um, so it carries the doubled current in 12 um (four 3 um fingers) rather than 16.2 um, with less drain capacitance on the latch nodes. With k cut from 8 to 7 the window comes down by about 5 %. The temperature coefficient barely changed, so the margin comes from the smaller sigma and the new centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - First cut, 30 samples
+     - Second cut, 30 samples
+   * - tt, 27 C, 1.2 V
+     - 201 to 234.5 mV (sigma 8.8)
+     - 193.5 to 217 mV (sigma 6.3)
+   * - ss, -20 C, 1.08 V
+     - 180 to 212.5 mV
+     - 173.5 to 197 mV
+   * - ff, 85 C, 1.32 V
+     - 194 to 217.5 mV
+     - 185 to 201 mV
+   * - ss, 85 C, 1.08 V
+     - 224.5 to 257.5 mV
+     - 213.5 to 236.5 mV
+   * - ss, 85 C, 1.32 V
+     - 227 to 259 mV
+     - 216 to 238.5 mV
+   * - tt, 85 C, 1.2 V
+     - 217 to 247 mV
+     - 206.5 to 227.5 mV
+   * - ff, -20 C, 1.08 V
+     - 177 to 210.5 mV
+     - 172.5 to 196.5 mV
+
+Every figure in the table comes from signoff sim of the hysteresis bench on the schematic. Over 300 samples the second cut reads 164 mV at its narrowest (ff, -20 C, 1.08 V) and 240.5 mV at its widest (ss, 85 C, 1.32 V). The hysteresis_slow_hot row now holds the hot, slow case.
+
+The delay bench ramps the node through each threshold at 0.1 to 1.5 V/us and times chg and chg_b from the static threshold. Its thresholds come from a second DC sweep in 10 uV steps, because the 0.5 mV steps of the hysteresis bench leave up to 5 ns of error at 0.1 V/us. The part of the delay that depends on the slope (0.1 V/us less 1.5 V/us) fell at every corner (signoff sim of the delay bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - First cut, rise / fall
+     - Second cut, rise / fall
+   * - tt, 27 C, 1.2 V
+     - 5.21 / 4.18 ns
+     - 4.64 / 3.72 ns
+   * - ss, -20 C, 1.08 V
+     - 4.98 / 2.70 ns
+     - 4.32 / 2.30 ns
+   * - ff, 85 C, 1.32 V
+     - 6.21 / 5.85 ns
+     - 5.50 / 5.35 ns
+
+The price is 31 uW, from 69.4 uW to 100.3 uW at typical (power bench). The smaller window also shortens every period, so the span at ss, -20 C, 1.08 V with code 49 fell from 498.8 ns to 472.2 ns and the nonlinearity rose from 0.208 % to 0.233 % of span against the 0.25 % limit (linearity bench, code=49). At typical it moved from 0.168 % to 0.178 % (linearity bench). Code 49 was chosen by a calibration at 85 C with the wider window. The narrower window lowers the period at code 32 from 387.3 ns to 367.5 ns at typical (power bench), so a hot calibration should now hold a lower code, but the calibration bench has not been run again.

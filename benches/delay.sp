@@ -1,0 +1,149 @@
+Pewcap comparator delay against node slope
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2 ibias=5u vthr=0.4
+.include $ROOT/cells/pewcap.spice
+.include $ROOT/benches/drivers.spice
+.include $ROOT/benches/static_code.spice
+.option method=gear reltol=1e-4 trtol=1
+
+vdd vdd 0 {vdd}
+ibias vdd ibias {ibias}
+
+* Threshold through its source impedance
+vthreshold threshold 0 {vthr}
+rthreshold threshold vthr 10k
+cthreshold vthr 0 1p
+
+* Ramp the node through 100 Ohm
+* Each ramp starts 80 mV inside the window after 300 ns of rest there and
+* runs 80 mV past the far threshold. The ramp values are set per slope.
+.param slope=1e6 upper=0.5 lower=0.3 rest=0.15 margin=80m
+.param up_from={upper - margin} up_to={upper + margin}
+.param down_from={lower + margin} down_to={lower - margin}
+.param up_start=400n up_end={up_start + (up_to - up_from) / slope}
+.param down_start={up_end + 400n} down_end={down_start + (down_from - down_to) / slope}
+vramp ramp 0 dc {rest} pwl(0 {rest} 80n {rest} 100n {up_from} {up_start} {up_from} {up_end} {up_to}
++ {up_end + 80n} {up_to} {up_end + 100n} {down_from} {down_start} {down_from} {down_end} {down_to})
+rramp ramp node 100
+cnode node 0 15f
+
+* Comparator biased by the real mirrors, loaded by the real buffer
+xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
+xdut vdd 0 node vthr icomp trip comparator
+xload vdd 0 trip chg chg_b osc buffer
+
+* Park the mirror outputs where the steering holds them
+vsource isrc 0 0.57
+vsink isnk 0 0.4
+vpark ipark 0 0.65
+
+.control
+set num_threads=1
+
+* Find the static thresholds
+* The coarse sweeps bracket the trips. At 0.1 V/us every 10 uV of threshold
+* error is 0.1 ns of delay, so each trip is then found again in 10 uV steps,
+* starting outside the window so that the latch state is known.
+* Scalars travel between plots as variables.
+dc vramp 0.15 0.7 0.5m
+let half = v(vdd)[0] / 2
+meas dc coarse_upper when v(trip)=$&half rise=1 > /dev/null
+set coarse_upper = "$&coarse_upper"
+dc vramp 0.7 0.15 -0.5m
+let half = v(vdd)[0] / 2
+meas dc coarse_lower when v(trip)=$&half fall=1 > /dev/null
+set coarse_lower = "$&coarse_lower"
+
+let start = $coarse_lower - 5m
+let stop = $coarse_upper + 2m
+dc vramp $&start $&stop 10u
+let half = v(vdd)[0] / 2
+meas dc upper when v(trip)=$&half rise=1
+set upper = "$&upper"
+let start = $coarse_upper + 5m
+let stop = $coarse_lower - 2m
+dc vramp $&start $&stop -10u
+let half = v(vdd)[0] / 2
+meas dc lower when v(trip)=$&half fall=1
+set lower = "$&lower"
+let upper_mv = $upper * 1000
+let lower_mv = $lower * 1000
+print upper_mv lower_mv
+alterparam upper = $upper
+alterparam lower = $lower
+
+* Ramp up and down at each slope
+* Loop vectors live in the const plot, which every tran plot can see.
+setplot const
+save v(node) v(chg) v(chg_b) v(vdd)
+let slopes = vector(6)
+let slopes[0] = 0.1
+let slopes[1] = 0.2
+let slopes[2] = 0.4
+let slopes[3] = 0.7
+let slopes[4] = 1.0
+let slopes[5] = 1.5
+let slow_rise = 0
+let slow_fall = 0
+let fast_rise = 0
+let fast_fall = 0
+set labels = ( "0p1" "0p2" "0p4" "0p7" "1p0" "1p5" )
+let index = 0
+foreach label $labels
+  let slope = slopes[index] * 1e6
+  alterparam slope = $&slope
+  reset
+
+  * Hold the step at 0.1 ns. A 0.05 ns step moves no delay by more than 0.01 ns.
+  let stop = 1.2e-6 + 2 * 0.16 / slope
+  tran 0.1n $&stop 0 0.1n
+
+  * Time each edge from the node crossing its threshold
+  * A rise is the node rising through the upper threshold, which drops chg
+  * and raises chg_b. A failed measure keeps its old value, so the times are
+  * cleared first. The measures print nothing, only the delays below.
+  let half = v(vdd)[0] / 2
+  let node_up = 0
+  let node_down = 0
+  let chg_up = 0
+  let chg_b_up = 0
+  let chg_down = 0
+  let chg_b_down = 0
+  meas tran node_up when v(node)=$upper rise=1 > /dev/null
+  meas tran node_down when v(node)=$lower fall=1 > /dev/null
+  meas tran chg_up when v(chg)=$&half fall=1 td=$&node_up > /dev/null
+  meas tran chg_b_up when v(chg_b)=$&half rise=1 td=$&node_up > /dev/null
+  meas tran chg_down when v(chg)=$&half rise=1 td=$&node_down > /dev/null
+  meas tran chg_b_down when v(chg_b)=$&half fall=1 td=$&node_down > /dev/null
+  let rise = (chg_up - node_up) * 1e9
+  let rise_b = (chg_b_up - node_up) * 1e9
+  let fall = (chg_down - node_down) * 1e9
+  let fall_b = (chg_b_down - node_down) * 1e9
+  if node_up le 0 or node_down le 0 or rise le 0 or rise_b le 0 or fall le 0 or fall_b le 0
+    echo "Error: an edge was not found at $label V/us"
+  end
+  echo "delay_rise_ns_$label = $&rise"
+  echo "delay_rise_b_ns_$label = $&rise_b"
+  echo "delay_fall_ns_$label = $&fall"
+  echo "delay_fall_b_ns_$label = $&fall_b"
+
+  * Keep the slowest and fastest ramps for the difference
+  if const.index eq 0
+    let const.slow_rise = rise
+    let const.slow_fall = fall
+  end
+  let const.fast_rise = rise
+  let const.fast_fall = fall
+  let const.index = const.index + 1
+end
+
+* Take the slope-dependent part, 0.1 V/us less 1.5 V/us
+setplot const
+let delay_slope_rise_ns = slow_rise - fast_rise
+let delay_slope_fall_ns = slow_fall - fast_fall
+print delay_slope_rise_ns delay_slope_fall_ns
+.endc
+.end
