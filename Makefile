@@ -9,7 +9,7 @@ COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
 RTL := rtl/pewcap_cal.sv rtl/pewcap_cal_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout rules plots lint unit run crossings signoff test clean
+.PHONY: all cosim layout rules plots extracted lint unit run crossings signoff test clean
 
 all: cosim layout
 
@@ -50,15 +50,21 @@ unit:
 run: $(COSIM)
 	tools/run_bench.sh calibration tt 1.2 27
 
-# Run the shortest benches at the crossings of the ranges, outside CI (about 20 minutes)
-crossings: $(COSIM)
-	tools/run_bench.sh hysteresis ss 1.08 -20 bcs bcs
-	tools/run_bench.sh hysteresis ff 1.08 85 wcs wcs
-	tools/run_bench.sh power ss 1.08 -20 bcs bcs
-	tools/run_bench.sh power ff 1.08 85 wcs wcs
-	tools/run_bench.sh calibration ss 1.08 -20 bcs
-	tools/run_bench.sh calibration ff 1.08 85 wcs
-	tools/run_bench.sh linearity ff 1.08 85 wcs typ code=63
+# Extract the drawn blocks for runs outside sign-off
+extracted: $(LAYOUTS)
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+# Run the shortest benches at the crossings of the ranges, on the extracted
+# core, outside CI (about 40 minutes)
+crossings: $(COSIM) extracted
+	tools/run_bench.sh --extracted hysteresis ss 1.08 -20 bcs bcs
+	tools/run_bench.sh --extracted hysteresis ff 1.08 85 wcs wcs
+	tools/run_bench.sh --extracted power ss 1.08 -20 bcs bcs
+	tools/run_bench.sh --extracted power ff 1.08 85 wcs wcs
+	tools/run_bench.sh --extracted calibration ss 1.08 -20 bcs
+	tools/run_bench.sh --extracted calibration ff 1.08 85 wcs
+	tools/run_bench.sh --extracted calibration ss 1.08 85 wcs wcs
+	tools/run_bench.sh --extracted linearity ff 1.08 85 wcs typ code=63
 
 # Judge every configuration; only SIGNOFF PASS on the last line is signed off
 signoff: $(COSIM) $(LAYOUTS)

@@ -1,10 +1,17 @@
 #!/usr/bin/env bash
 # Run one bench at one corner, outside sign-off
 #
-# usage: tools/run_bench.sh BENCH PROCESS VDD TEMP [CAP [RES [NAME=VALUE ...]]]
-# for example: tools/run_bench.sh calibration ff 1.08 85 wcs bcs
+# usage: tools/run_bench.sh [--extracted] BENCH PROCESS VDD TEMP [CAP [RES [NAME=VALUE ...]]]
+# for example: tools/run_bench.sh --extracted calibration ff 1.08 85 wcs bcs
 set -euo pipefail
 
+# With --extracted, every block in build/extracted (from `signoff extract`)
+# replaces its schematic
+extracted=no
+if [ "${1:-}" = "--extracted" ]; then
+    extracted=yes
+    shift
+fi
 if [ "$#" -lt 4 ]; then
     sed -n 4,5p "$0" | cut -c3-
     exit 2
@@ -18,6 +25,7 @@ test -f "$deck" || { echo "run_bench: no deck $deck"; exit 1; }
 
 # Name the folder after the corner and every changed parameter
 label="${process}_${vdd}V_${temp}C_cap${cap}_res${res}"
+[ "$extracted" = yes ] && label="${label}_extracted"
 for setting in "$@"; do label="${label}_${setting//=/}"; done
 folder=$root/build/benches/$bench/$label
 rm -rf "$folder"
@@ -32,9 +40,25 @@ $(for model in "$pdk"/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $model"; done
 setcs sourcepath = ( \$sourcepath $pdk/libs.tech/ngspice/models $pdk/libs.ref/sg13g2_stdcell/spice )
 INIT
 
+# Copy the cells, with the extracted blocks in place of their schematics
+cells=$root/cells
+if [ "$extracted" = yes ]; then
+    cells=$folder/cells
+    mkdir -p "$cells"
+    cp "$root"/cells/*.spice "$cells"/
+    found=0
+    for netlist in "$root"/build/extracted/*.spice; do
+        [ -f "$netlist" ] || continue
+        cp "$netlist" "$cells/$(basename "$netlist")"
+        echo "run_bench: extracted $(basename "$netlist" .spice)"
+        found=1
+    done
+    [ "$found" = 1 ] || { echo "run_bench: no extracted netlist in build/extracted"; exit 1; }
+fi
+
 # Swap the corner's models in, and set its supply, temperature and parameters last
 {
-    sed -e "s|\$ROOT|$root|g" -e "s|mos_tt\$|mos_$process|" -e "s|cap_typ\$|cap_$cap|" -e "s|res_typ\$|res_$res|" \
+    sed -e "s|\$ROOT/cells|$cells|g" -e "s|\$ROOT|$root|g" -e "s|mos_tt\$|mos_$process|" -e "s|cap_typ\$|cap_$cap|" -e "s|res_typ\$|res_$res|" \
         -e '/^\.end$/d' "$deck"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
