@@ -3,7 +3,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
-DRAWN := buffer steering mirrors
+DRAWN := buffer steering mirrors comparator
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
 RTL := rtl/pewcap_cal.sv rtl/pewcap_cal_cosim.v

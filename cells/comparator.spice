@@ -27,12 +27,4 @@ xmirror_out stage mirror vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p 
 xout_n out stage vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ edges of 0.25 to 0.6 ns into the buffer input
 xout_p out stage vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS width for mobility
 
-* Add estimated routing
-cwire_tail tail vss 3f $ wire load
-cwire_left left vss 3f $ wire load, longer across the 14-finger pairs
-cwire_right right vss 3f $ wire load, longer across the 14-finger pairs
-cwire_otail otail vss 1f $ wire load
-cwire_mirror mirror vss 1f $ wire load
-cwire_stage stage vss 2f $ wire load
-
 .ends

@@ -1034,7 +1034,305 @@ def draw_mirrors(layout):
     return block
 
 
-DRAWN = {"buffer": draw_buffer, "steering": draw_steering, "mirrors": draw_mirrors}
+# Comparator
+
+# Fingers in each cross-coupled unit. Each load is two such units against a diode
+# of two single-finger units, so this is k.
+LATCH_FINGERS = 7
+
+# Half of the latch row, from its end to the middle: name, drain, gate, fingers
+LATCH_HALF = [("xdiode_left", "left", "left", 1), ("xcross_left", "left", "right", LATCH_FINGERS),
+              ("xcross_right", "right", "left", LATCH_FINGERS), ("xdiode_right", "right", "right", 1)]
+
+# Input pair from the left: name, drain, gate
+PAIR = [("xinput_node_a", "left", "node"), ("xinput_thr_a", "right", "vthr"),
+        ("xinput_thr_b", "right", "vthr"), ("xinput_node_b", "left", "node")]
+
+
+def wide_pad(block, x, y, shift=0.0):
+    """Metal1 around a contact and its via, wide enough for the area rule, moved up or down by shift."""
+    block.rect("Metal1", x - 0.145, y - 0.18 + shift, x + 0.145, y + 0.18 + shift)
+
+
+def latch_row(block, middle, y, ring_y, tracks):
+    """Latch loads in one row, D C C D D C C D between dummies, mirrored about the middle.
+
+    Sources go down to the ring. The left node's track runs under the row at the
+    height of the lower gate contacts and the right node's over it, so the two
+    nodes never run side by side. Returns the x of every tap on each track.
+    """
+    units = LATCH_HALF + LATCH_HALF[::-1]
+    length = 2 * 1.14 + sum(0.3 + 0.84 * fingers for *_, fingers in units) + (len(units) + 1) * 0.3
+    dummy_left = block.mos("dummy_latch_left", "nmos", 0.15, 0.4, snap(middle - length / 2), y)
+    above = (y + 0.37, y + 0.74, y + 0.59)
+    below = (y - 0.44, y - 0.07, tracks["left"])
+    taps = {"left": [], "right": []}
+    previous = dummy_left
+    for index, (name, drain, gate, fingers) in enumerate(units):
+        mirrored = index >= len(LATCH_HALF)
+        device = block.mos(f"{name}_{'b' if mirrored else 'a'}", "nmos", 0.15 * fingers, 0.4, after(previous, 0.3),
+                           y, ng=fingers)
+        previous = device
+
+        # A mirrored unit swaps source and drain, so the row reads the same from either end
+        sources = [strip for strip in range(fingers + 1) if ((fingers - strip) if mirrored else strip) % 2 == 0]
+        drains = [strip for strip in range(fingers + 1) if strip not in sources]
+        for strip in sources:
+            block.vwire("Metal1", device.centre(strip), ring_y, device.strip(strip)[3])
+        for strip in drains:
+            x = device.centre(strip)
+            block.vwire("Metal1", x, device.strip(strip)[1], tracks[drain])
+            block.via("Metal1", "Metal2", x, tracks[drain])
+            taps[drain].append(x)
+
+        # Gates on a thin bar on their track's side, contacted once near the middle
+        # of the unit: a diode over its drain, under the row below a drain
+        bottom, top, contact_y = below if gate == "left" else above
+        choices = drains if gate == "left" or gate == drain else range(fingers + 1)
+        strip = min(choices, key=lambda strip: (abs(strip - fingers / 2), strip if mirrored else -strip))
+        x = device.centre(strip)
+        bar = (bottom, bottom + 0.2) if gate == "right" else (top - 0.2, top)
+        block.rect("GatPoly", min(device.gates[0][0], x - 0.15), bar[0], max(device.gates[-1][2], x + 0.15), bar[1])
+        block.rect("GatPoly", x - 0.15, bottom, x + 0.15, top)
+        block.poly_contact(x, contact_y)
+        if gate == "left":
+            # The pad reaches down, clear of the drain strip over it
+            block.via("Metal1", "Metal2", x, contact_y)
+            wide_pad(block, x, contact_y, -0.05)
+        elif gate != drain:
+            block.vwire("Metal1", x, contact_y, tracks[gate])
+            block.via("Metal1", "Metal2", x, tracks[gate])
+        taps[gate].append(x)
+    dummy_right = block.mos("dummy_latch_right", "nmos", 0.15, 0.4, after(previous, 0.3), y)
+    for dummy in (dummy_left, dummy_right):
+        block.tie_dummy(dummy, ring_y, above[2])
+    assert abs(dummy_left.active[0] + dummy_right.active[2] - 2 * middle) < 0.02, "latch row off centre"
+    return taps
+
+
+def tail_row(block, row, rail, left, riser, strap, end):
+    """Tail and bias fingers on one icomp bar: dummy, 10 tail, 2 bias, 10 tail, dummy."""
+    active = rail + 1.9
+    dummy_left = block.mos(f"dummy_tail_{row}_left", "pmos", 5.0, 1.0, left, active)
+    tail_a = block.mos(f"xtail_{row}_a", "pmos", 50.0, 1.0, after(dummy_left, 0.3), active, ng=10)
+    bias = block.mos(f"xbias_{row}", "pmos", 10.0, 1.0, after(tail_a, 0.3), active, ng=2)
+    tail_b = block.mos(f"xtail_{row}_b", "pmos", 50.0, 1.0, after(bias, 0.3), active, ng=10)
+    dummy_right = block.mos(f"dummy_tail_{row}_right", "pmos", 5.0, 1.0, after(tail_b, 0.3), active)
+    for dummy in (dummy_left, dummy_right):
+        block.tie_dummy(dummy, rail + 0.5, active + 5.4)
+    tracks = {"tail": active + 5.6, "icomp": active + 6.04}
+    spans, bar_y = bar_row(block, [(tail_a, "tail"), (bias, "icomp"), (tail_b, "tail")], rail + 0.5, active, tracks,
+                           diodes=("icomp",))
+
+    # Lengthen the short bias track to the Metal2 area rule
+    block.hwire("Metal2", spans["icomp"][0] - 0.4, spans["icomp"][1] + 0.4, tracks["icomp"])
+
+    # Gate bar out to the icomp riser, tail up the middle
+    block.hwire("Metal2", spans["tail"][1], riser["icomp"] + 0.145, bar_y)
+    block.via("Metal2", "Metal3", riser["icomp"], bar_y)
+    block.via("Metal2", "Metal3", riser["tail"], tracks["tail"])
+
+    # Well ties under the sources, out to the vdd strap
+    block.ntap(left - 0.3, rail, dummy_right.active[2] - left + 0.6, 1.0)
+    block.hwire("Metal1", strap - 0.2, max(end, dummy_right.active[2] + 0.3), rail + 0.5, 0.8)
+    block.via("Metal1", "Metal2", strap, rail + 0.5)
+    return bar_y, tracks
+
+
+def draw_comparator(layout):
+    block = Block(layout, "comparator")
+    width = 42.0
+    height = 63.4
+    middle = 19.13
+    ring_y = 0.25
+    strap = 1.0
+
+    # Latch loads
+    latch_y = 1.6
+    tracks = {"left": latch_y - 0.29, "right": 2.65}
+    taps = latch_row(block, middle, latch_y, ring_y, tracks)
+
+    # Output stage right of the latch: the mirror pair and the inverter
+    column_a = 36.56
+    column_b = column_a + 1.48
+    column_c = column_b + 1.48
+    readout_y = 4.0
+    mirror_in = block.mos("xmirror_in", "nmos", 0.3, 0.5, column_a, latch_y)
+    mirror_out = block.mos("xmirror_out", "nmos", 0.3, 0.5, column_b, latch_y)
+    out_n, out_p = inverter_column(block, "xout", column_c, 0.5, 1.0, latch_y + 0.5, readout_y, 3.0)
+    for device in (mirror_in, mirror_out, out_n):
+        block.vwire("Metal1", device.centre(0), ring_y, device.strip(0)[3])
+    block.rect("GatPoly", mirror_in.gates[0][0], latch_y + 0.37, mirror_out.gates[0][2], latch_y + 0.74)
+    gate_x = snap((mirror_in.gates[0][0] + mirror_in.gates[0][2]) / 2)
+    block.poly_contact(gate_x, latch_y + 0.59)
+    block.hwire("Metal1", gate_x - 0.08, mirror_in.strip(1)[2], latch_y + 0.59, 0.26)
+    block.hwire("Metal1", mirror_out.strip(1)[0], column_c + 0.3, 3.0)
+    out_y = 2.5
+    block.via("Metal1", "Metal2", out_n.centre(1), out_y)
+    block.hwire("Metal2", out_n.centre(1) - 0.145, width, out_y)
+
+    # Output tail source in the vdd well's arm, over the read-out pair
+    arm = middle + 7.65
+    otail_y = 6.5
+    tail_out = block.mos("xtail_out", "pmos", 25.0, 1.0, arm + 0.42, 7.8, ng=5)
+    out_bar = snap(tail_out.active[1] - 0.54)
+    for gate in tail_out.gates:
+        block.rect("GatPoly", gate[0], out_bar, gate[2], gate[1] + 0.01)
+    block.rect("GatPoly", tail_out.active[0], out_bar - 0.16, tail_out.gates[-1][2], out_bar + 0.16)
+    drains = [tail_out.centre(strip) for strip in (1, 3, 5)]
+
+    # Read-out pair, clear of the tail source's drains and of the taps on the right track
+    def clear(x, others):
+        return all(abs(x - other) > 0.5 for other in others)
+
+    spots = [snap(arm + 0.5 + 0.05 * step) for step in range(140)]
+    read_x = {"left": next(x for x in spots if clear(x, drains))}
+    read_x["right"] = next(x for x in spots if x > read_x["left"] + 1.5 and clear(x, drains + taps["right"]))
+    contact_y = readout_y - 0.4
+    jogs = {"left": 4.7, "right": 5.15}
+    reads = {}
+    for net, mirror in (("left", mirror_in), ("right", mirror_out)):
+        x = read_x[net]
+        read = block.mos(f"xread_{net}", "pmos", 0.15, 0.15, x - 0.15, readout_y)
+        reads[net] = read
+
+        # Gate contacted under the source, down to its latch track
+        gate = read.gates[0]
+        block.rect("GatPoly", gate[0], contact_y - 0.15, gate[2], gate[1] + 0.01)
+        block.rect("GatPoly", x - 0.15, contact_y - 0.15, gate[2], contact_y + 0.15)
+        block.poly_contact(x, contact_y)
+        if net == "right":
+            block.vwire("Metal1", x, tracks[net], contact_y)
+            block.via("Metal1", "Metal2", x, tracks[net])
+        else:
+            # The left track lies under the latch row, so the gate crosses it on Metal3
+            block.via("Metal1", "Metal3", x, contact_y)
+            wide_pad(block, x, contact_y)
+            block.vwire("Metal3", x, tracks[net], contact_y)
+            block.via("Metal2", "Metal3", x, tracks[net])
+        taps[net].append(x)
+
+        # Drain over to the mirror column
+        dx, mx = read.centre(1), mirror.centre(1)
+        block.vwire("Metal1", dx, read.strip(1)[1], jogs[net])
+        block.via("Metal1", "Metal2", dx, jogs[net])
+        block.hwire("Metal2", dx - 0.145, mx + 0.145, jogs[net])
+        block.via("Metal1", "Metal2", mx, jogs[net])
+        block.vwire("Metal1", mx, mirror.strip(1)[1], jogs[net])
+
+        # Source up to otail
+        block.vwire("Metal1", x, read.strip(0)[1], otail_y)
+        block.via("Metal1", "Metal2", x, otail_y)
+
+    # Latch tracks, both over the same span
+    low = min(min(taps["left"]), min(taps["right"])) - 0.145
+    high = max(max(taps["left"]), max(taps["right"])) + 0.145
+    for net in ("left", "right"):
+        block.hwire("Metal2", low, high, tracks[net])
+
+    # Input pair, A B B A between dummies, drains down to the tracks on Metal3
+    pair_y = 5.3
+    lines = {"vthr": 3.85, "node": 4.3}
+    pair_bar = pair_y - 0.54
+    pair_dummy_left = block.mos("dummy_pair_left", "pmos", 3.0, 0.2, middle - 4.55, pair_y)
+    previous = pair_dummy_left
+    spans = {}
+    pair = []
+    for name, drain, gate_net in PAIR:
+        device = block.mos(name, "pmos", 6.0, 0.2, after(previous, 0.3), pair_y, ng=2)
+        previous = device
+        pair.append(device)
+        for gate in device.gates:
+            block.rect("GatPoly", gate[0], pair_bar, gate[2], gate[1] + 0.01)
+        block.rect("GatPoly", device.active[0], pair_bar - 0.16, device.active[2], pair_bar + 0.16)
+        for strip in (0, 2):
+            x = device.centre(strip)
+            block.poly_contact(x, pair_bar)
+            block.vwire("Metal1", x, lines[gate_net], pair_bar)
+            block.via("Metal1", "Metal2", x, lines[gate_net])
+            low, high = spans.get(gate_net, (x, x))
+            spans[gate_net] = (min(low, x), max(high, x))
+        x = device.centre(1)
+        block.via("Metal1", "Metal3", x, pair_y + 0.25)
+        block.vwire("Metal3", x, tracks[drain], pair_y + 0.25)
+        block.via("Metal2", "Metal3", x, tracks[drain])
+    pair_dummy_right = block.mos("dummy_pair_right", "pmos", 3.0, 0.2, after(previous, 0.3), pair_y)
+
+    # Inputs run under the pair only, and leave on Metal3 beside the tail well
+    exits = {"vthr": (pair_dummy_left.active[0] - 0.6, 6.2), "node": (pair_dummy_left.active[0] - 1.1, 7.2)}
+    for net, (ex, ey) in exits.items():
+        block.hwire("Metal2", ex - 0.145, spans[net][1] + 0.145, lines[net])
+        block.via("Metal2", "Metal3", ex, lines[net])
+        block.vwire("Metal3", ex, lines[net], ey)
+        block.via("Metal2", "Metal3", ex, ey)
+        block.hwire("Metal2", 0, ex + 0.145, ey)
+
+    # Tail rail and the pair's own well
+    tail_bottom = pair_y + 3.6
+    tail_rail = tail_bottom + 0.5
+    pair_left, pair_right = pair_dummy_left.active[0] - 0.2, pair_dummy_right.active[2] + 0.2
+    block.ntap(pair_left, tail_bottom, pair_right - pair_left, 1.0)
+    block.hwire("Metal1", pair_left, pair_right, tail_rail, 0.8)
+    for device in pair:
+        for strip in (0, 2):
+            block.vwire("Metal1", device.centre(strip), device.strip(strip)[1], tail_rail)
+    for dummy in (pair_dummy_left, pair_dummy_right):
+        block.tie_dummy(dummy, tail_rail, pair_bar)
+    tail_well = (pair_left - 1.1, pair_y - 0.31, pair_right + 1.1, tail_bottom + 1.3)
+    block.rect("NWell", *tail_well)
+    assert tail_well[2] + 1.8 <= arm, "vdd arm too close to the tail well"
+
+    # Tail mirror rows. The first rail keeps the buried layer spacing to the tail tie.
+    row_base = 13.6
+    pitch = 8.2
+    rows = 6
+    riser = {"icomp": 41.0, "tail": middle}
+    bars = []
+    for row in range(rows):
+        bar_y, row_tracks = tail_row(block, row, row_base + row * pitch, middle - 17.53, riser, strap,
+                                     column_c + 0.3 if row == 0 else 0)
+        bars.append(bar_y)
+    first_rail = row_base + 0.5
+    block.vwire("Metal3", riser["tail"], tail_rail, row_tracks["tail"])
+    block.via("Metal1", "Metal3", riser["tail"], tail_rail)
+
+    # Output tail source: sources up to the first rail, drains down to otail
+    for strip in range(6):
+        x = tail_out.centre(strip)
+        if strip % 2 == 0:
+            block.vwire("Metal1", x, tail_out.strip(strip)[1], first_rail)
+            block.poly_contact(x, out_bar)
+            block.via("Metal1", "Metal2", x, out_bar)
+            wide_pad(block, x, out_bar)
+        else:
+            block.vwire("Metal1", x, otail_y, tail_out.strip(strip)[3])
+            block.via("Metal1", "Metal2", x, otail_y)
+    sources = list(read_x.values()) + drains
+    block.hwire("Metal2", min(sources) - 0.145, max(sources) + 0.145, otail_y)
+    block.hwire("Metal2", tail_out.centre(0) - 0.145, width, out_bar)
+    block.via("Metal2", "Metal3", riser["icomp"], out_bar)
+    block.vwire("Metal3", riser["icomp"], out_bar, bars[-1])
+    block.vwire("Metal1", out_p.centre(0), out_p.strip(0)[1], first_rail)
+
+    # vdd well: the rows, and the arm beside the tail well
+    block.rect("NWell", 1.1, row_base - 1.2, width - 1.1, row_tracks["icomp"] - 0.2)
+    block.rect("NWell", arm, readout_y - 0.31, width - 1.1, row_base)
+
+    # vdd strap and the substrate ring
+    block.vwire("Metal2", strap, first_rail, height)
+    block.ring("p", 0, 0, width, height)
+
+    # Ports
+    block.pin("vss", "Metal1", 0, 0, width, 0.5)
+    block.pin("vdd", "Metal2", strap - 0.1, height - 0.4, strap + 0.1, height)
+    for net, (_, y) in exits.items():
+        block.pin(net, "Metal2", 0, y - 0.1, 0.4, y + 0.1)
+    block.pin("icomp", "Metal2", width - 0.4, out_bar - 0.1, width, out_bar + 0.1)
+    block.pin("out", "Metal2", width - 0.4, out_y - 0.1, width, out_y + 0.1)
+    return block
+
+
+DRAWN = {"buffer": draw_buffer, "steering": draw_steering, "mirrors": draw_mirrors, "comparator": draw_comparator}
 
 
 def main(arguments):
