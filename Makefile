@@ -55,7 +55,7 @@ extracted: $(LAYOUTS)
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # Run the shortest benches at the crossings of the ranges, on the extracted
-# core, outside CI (about 40 minutes)
+# core, outside CI (about an hour)
 crossings: $(COSIM) extracted
 	tools/run_bench.sh --extracted hysteresis ss 1.08 -20 bcs bcs
 	tools/run_bench.sh --extracted hysteresis ff 1.08 85 wcs wcs

@@ -24,7 +24,7 @@ aclock [clock reset osc_pad] [clock_d reset_d osc_d] to_logic
 asense done_d sense_d sense_delay
 .model sense_delay d_buffer rise_delay=2.5u fall_delay=10p
 
-* Hold the logic's outputs 2.5 ns, longer than the 2 ns maximum step. An output
+* Hold the logic's outputs 2.5 ns, longer than the 1 ns maximum step. An output
 * change then never lies more than the delay behind the end of a step, so
 * d_cosim never cuts a step back. With the 1 ns default the time step collapsed
 * at two corners.
@@ -38,7 +38,9 @@ adrive [select_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] [select
 .control
 set num_threads=1
 save v(osc) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
-tran 1n 36u 0 2n
+* A 1 ns maximum step: with 2 ns the time step collapsed at the logic's edges
+* on the extracted core
+tran 1n 36u 0 1n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * Reference period at the reset code while the bias settles. The logic waits

@@ -51,8 +51,10 @@ meas tran stepped avg sink from=10.5u to=11u
 * Settle after the supply ramp, timed from its end at 1 us
 let ramp_error = abs(sink / powered - 1)
 meas tran ramp_settled when ramp_error=1e-3 cross=LAST from=1u to=5.99u
-meas tran ramp_peak max sink from=1u to=5.99u
-meas tran ramp_peak_at max_at sink from=1u to=5.99u
+* The peak is sought up to 0.1 us before the window ends, so that a dip after
+* it always has a span to be sought in
+meas tran ramp_peak max sink from=1u to=5.89u
+meas tran ramp_peak_at max_at sink from=1u to=5.89u
 meas tran ramp_dip min sink from=$&ramp_peak_at to=5.99u
 let ramp_settle_us = (ramp_settled - 1e-6) * 1e6
 let ramp_overshoot_pct = (ramp_peak / powered - 1) * 100
@@ -65,8 +67,8 @@ let ramp_undershoot_pct = (1 - ramp_dip / powered) * 100
 let step_error = abs(sink / stepped - 1)
 meas tran step_settled when step_error=1e-3 cross=LAST from=6u to=11u
 meas tran step_peak max sink from=6u to=11u
-meas tran step_late_peak max sink from=6.01u to=11u
-meas tran step_late_peak_at max_at sink from=6.01u to=11u
+meas tran step_late_peak max sink from=6.01u to=10.9u
+meas tran step_late_peak_at max_at sink from=6.01u to=10.9u
 meas tran step_late_dip min sink from=$&step_late_peak_at to=11u
 let step_settle_ns = (step_settled - 6e-6) * 1e9
 let step_overshoot_pct = (step_peak / stepped - 1) * 100

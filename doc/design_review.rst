@@ -52,10 +52,95 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The linearity bench also runs at ss, -20 C, 1.08 V with the highest code that calibration can choose at 85 C, and that case is held to 0.25 %. The budget is redone for that span: 498.8 ns allows 1.25 ns, against a largest deviation of 1.04 ns on the schematic.
      - The project's own row nonlinearity_hot_code, at ss, -20 C, 1.08 V with code 49. Calibration chose code 47 at ss, 85 C, 1.08 V with the cap_cmim at wcs, and two codes more shrink the span by about 3 %, which covers the count resolution. Mismatch moves the chosen code (27 to 37 over five samples at typical), but calibration then restores the same reference period, and with it the span. On the schematic the row reads 0.208 % over a span of 498.8 ns (bench run of the linearity bench at that corner with code=49).
 
+Review of the first circuit
+---------------------------
+
+The schematic that met every transistor row at the three corners was read again against the requirements by one reviewer who had no part in it, and the suspect cases were rerun on that schematic. Each case below was then repaired on the schematic and rerun on the drawn core: the comparator, the buffer, the steering switches and the mirrors extracted from their layouts, with the selector, the reference capacitor and the wires between blocks still schematic with their estimated loads. "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, with the mismatch samples of the bench's rows; "bench" is `tools/run_bench.sh --extracted BENCH ...` at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sink replica loop (follower, replica and 1 pF hold capacitor in the mirrors) is a feedback amplifier whose phase margin was stated only in a comment.
+     - serious
+     - The loop is measured. The replica's gate input became a port of the mirrors (sense_fb), tied to sense at the top level, so a bench can break the loop there with its loads and operating point unchanged; the product gains no switch.
+     - The locked row stability (at least 60 degrees) with benches/stability.sp, which breaks the loop at the follower gate and injects voltage and current in turn (Middlebrook's double injection), with the DC tie kept through the probe source. On the extracted core: phase margin 70.5, 68.8 and 71.5 degrees at tt, ss and ff, with the loop gain crossing unity at 2.78, 3.14 and 2.39 MHz from 51.5, 52.9 and 47.8 dB at low frequency (signoff sim stability). benches/settling.sp shows isnk after the supply ramp and after a code step from 31 to 32 (`tools/run_bench.sh --extracted settling` at each corner: after the ramp isnk rises without overshoot and stays within 0.1 % from 2.83, 2.54 and 2.17 us after the supply is up at tt, ss and ff; after the code step the switch edges put a glitch of charge into the held pin, and from 10 ns after the edge isnk overshoots by 0.13, 0.14 and 0.08 % and then settles within 0.1 % by 92, 84 and 18 ns, with no dip after the peak beyond 0.006 %, so no ringing. The calibration drops at least 260 ns after every code change).
+   * - The window is widest at the slow corner when hot, which no locked corner combines: 224.5 to 257.5 mV at ss, 85 C, 1.08 V with 30 samples, within 3 mV of the 260 mV limit.
+     - serious
+     - The latch was doubled to a 50 uA tail into two 0.15 um by 0.4 um diode fingers and fourteen cross-coupled fingers (k = 7), which cuts the load mismatch as 1/sqrt(I), and the input pair was shortened to 0.2 um. doc/notes.rst has the before and after on the schematic.
+     - The locked row hysteresis (30 samples, three corners) and the project's own row hysteresis_slow_hot (30 samples at ss, 85 C, 1.08 V and 1.32 V), both run by `signoff run` on the extracted comparator. On the extracted core (signoff sim, 30 samples each): 188.5 to 217 mV at tt, 168.5 to 197 mV at ss, 181 to 202.5 mV at ff, 208.5 to 236.5 mV at ss, 85 C, 1.08 V and 211 to 239 mV at ss, 85 C, 1.32 V; at the two crossings that the review asked for, 202 to 228 mV at tt, 85 C (sigma 6.6 mV) and 168.5 to 195 mV at ff, -20 C, 1.08 V (sigma 6.9 mV), both by `signoff sim signoff/pewcap.toml hysteresis --corner CORNER --at temp=T [--at vdd=1.08]`.
+   * - Calibration could count its first trial on a bias that was still settling: code 32 read 404.3 ns over the first microsecond at tt against 387.3 ns settled, and the synchroniser reset to 0, so an osc high at release gave a false first edge.
+     - serious
+     - The logic lets eight rising edges of osc pass after reset before its first trial, by count, and its synchroniser resets high. The calibration bench releases reset at supply-good (1.0 us) and ramps the bias with the supply.
+     - The calibration bench, which prints each of the eight warm-up periods, the first period's error against the settled one, and the period that the first trial counts. On the extracted core at tt (signoff sim): the first whole period after release reads 411.8 ns against 367.8 ns settled (12.0 % long), the sixth to eighth read 367.9 to 367.8 ns, within 0.05 % of the period that the first trial counts, and calibration ends at 397.8 ns (code 25) after 17.18 us; over five mismatch samples the first period is 11.6 to 12.6 % long and calibration ends at 399.4 to 400.3 ns. At ss and ff the first period is 8.3 % and 18.5 % long and the eighth is within 0.04 % of the settled one.
+   * - A dead oscillator hangs calibration, and a period beyond the capture range is reported as calibrated.
+     - serious for the product
+     - A time-out by count with an error output, and a range flag when the search ends at code 0 or 63 away from the target.
+     - Not built yet. Both belong to the logic's next stage with the logic bench and its cases (osc held low and high, a period far beyond each end, the bias off past reset), and are listed in signoff/pending under calibration_guards.
+   * - The period followed the supply by 15.5 ns/V at tt, because the discharge switch parked isnk one Vgs below vdd and its charge was shared with the node at every reversal.
+     - serious for the product
+     - isnk now parks on a level that does not follow vdd: a cascoded copy of the array reference (ipark) feeds a stack of two NMOS diodes in the steering block, and a follower holds the park node about one Vgs above ground.
+     - benches/supply.sp prints the reference period at code 32 at 1.08, 1.2 and 1.32 V and the slope (supply_coefficient_ns_per_v). doc/notes.rst holds the schematic before and after; on the extracted core (signoff sim): 4.6, 15.9 and 6.3 ns/V at tt, ss and ff. At ss, -20 C most of it lies between 1.08 and 1.2 V (369.84, 373.05 and 373.65 ns), and it is not traced to a block yet. No limit applies; the datasheet will give the period against supply.
+   * - The linearity fit judged any record of three or more points, so a record cut short by a failed run passed as if it held the 11 points that the row names.
+     - minor
+     - tools/linearity.py takes the number of points (--points 11 in the sign-off configuration and in tools/run_bench.sh) and fails on any other count.
+     - The unit tests in tests/test_linearity.py, with the short record tests/cases/linearity_short.txt.
+   * - The series resistance alone uses most of the linearity budget, and extraction slows the comparator.
+     - minor, a margin
+     - The comparator's delay against input slope is measured on its own (benches/delay.sp: the comparator loaded by the buffer, the node ramped through each threshold at 0.1 to 1.5 V/us, the delays to chg and chg_b from the static threshold). The second cut of the comparator cut its slope-dependent part on the schematic.
+     - The delay bench at the three corners, and the nonlinearity rows on the extracted core: 0.110, 0.125 and 0.229 % of span at tt, ss and ff at code 32, and 0.190 % at ss, -20 C, 1.08 V with code 49 (signoff sim linearity, the last with --at code=49); at ff, 85 C, 1.08 V with code 63 and the cap_cmim at wcs it reads 0.187 % (crossing runs below). The curve is below.
+
+Comparator delay against input slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay bench ramps the node through each static threshold at a fixed slope, with the comparator loaded by the buffer and the buffer by the steering switches, and times chg from the node crossing the threshold (signoff sim of the delay bench, all four drawn blocks extracted). A rise is the node rising through the upper threshold. chg_b follows chg within 20 ps at every point. Each cell reads rise / fall in ns. The model of the next stage takes this curve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slope (V/us)
+     - tt, 27 C, 1.2 V
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.32 V
+   * - 0.1
+     - 10.21 / 10.63
+     - 10.35 / 8.88
+     - 11.09 / 13.60
+   * - 0.2
+     - 8.17 / 9.04
+     - 8.45 / 7.69
+     - 8.80 / 11.49
+   * - 0.4
+     - 6.57 / 7.74
+     - 6.95 / 6.78
+     - 7.00 / 9.79
+   * - 0.7
+     - 5.54 / 6.85
+     - 5.99 / 6.16
+     - 5.84 / 8.64
+   * - 1.0
+     - 4.98 / 6.32
+     - 5.47 / 5.78
+     - 5.22 / 7.98
+   * - 1.5
+     - 4.44 / 5.73
+     - 4.96 / 5.33
+     - 4.62 / 7.27
+   * - 0.1 less 1.5
+     - 5.77 / 4.90
+     - 5.39 / 3.55
+     - 6.48 / 6.33
+
+On the schematic the slope-dependent part (0.1 V/us less 1.5 V/us) read 4.64 / 3.72, 4.32 / 2.30 and 5.50 / 5.35 ns at tt, ss and ff (doc/notes.rst). Extraction adds 0.8 to 1.3 ns to it. The extracted comparator carries 9.4 and 8.3 fF of wiring capacitance on its two latch nodes (left and right), against the 3 fF each that the schematic estimated, and 67 fF on the tail (build/extracted/comparator.spice from `make extracted`, summed over its capacitors).
+
 Crossing runs
 -------------
 
-The shortest benches were run once on the schematic at the crossings that the ranges allow, outside CI, with `make crossings` (each line is one `tools/run_bench.sh` run). The cap_cmim corner is crossed against the process, which also crosses the passives against the transistors, because the oscillator has no kit resistor.
+The shortest benches were run once at the crossings that the ranges allow, outside CI, with `make crossings`: each line is one `tools/run_bench.sh --extracted` run, with the four drawn blocks extracted. The cap_cmim corner is crossed against the process, which also crosses the passives against the transistors, because the oscillator has no kit resistor.
 
 .. list-table::
    :header-rows: 1
@@ -64,12 +149,12 @@ The shortest benches were run once on the schematic at the crossings that the ra
    * - Crossing
      - Result
    * - ss, -20 C, 1.08 V, cap_cmim at bcs
-     - Window 192.5 mV with 106 mV across the tail at the upper trip (hysteresis, no mismatch). Reference 317.3 ns at code 32 and 59.1 uW (power). Untrimmed 317.1 ns, code 13, 400.55 ns after 13.85 us, sensor 1133.2 ns at 12 pF (calibration).
+     - Window 183.0 mV with 94 mV across the tail at the upper trip (hysteresis, no mismatch). Reference 313.8 ns at code 32 and 86.7 uW (power). Untrimmed 306.0 ns, code 10, 403.04 ns after 16.26 us, sensor 1132.5 ns at 12 pF (calibration).
    * - ff, 85 C, 1.08 V, cap_cmim at wcs
-     - Window 202.5 mV (hysteresis). Reference 403.3 ns at code 32 and 63.2 uW (power). Untrimmed 403.1 ns, code 32, 402.8 ns after 13.47 us, sensor 928.0 ns at 12 pF (calibration).
+     - Window 190.5 mV (hysteresis). Reference 383.6 ns at code 32 and 93.1 uW (power). The calibration bench with its 1 ns step stopped with "Timestep too small" at 12.66 us, so this crossing has no calibration result from the bench as it stands; it is listed in signoff/pending. The same bench with a 2 ns step and a 1e12 Ohm shunt on every node, an earlier cut of it on the same extracted core, finished: untrimmed 377.9 ns, code 27, 399.45 ns after 17.52 us, sensor 923.7 ns at 12 pF.
    * - ff, 85 C, 1.08 V, cap_cmim at wcs, code 63
-     - Monotonic, span 456.4 ns, least headroom 431 mV for the charge source and 245 mV for the discharge sink (linearity). The nonlinearity reads 0.253 %, over the 0.25 % limit. Calibration never holds code 63 at this corner (it chose 32), but the case stays listed as unmet under crossings in the pending list.
+     - Monotonic, span 427.2 ns, least headroom 447 mV for the charge source and 277 mV for the discharge sink, nonlinearity 0.187 % of span (linearity). This case missed the limit twice before the core was drawn, both on the schematic: 0.253 % with the first comparator, and 0.254 % with the re-centred comparator (a run that was labelled extracted but took the schematic, see doc/notes.rst). On the extracted core it meets the limit. Calibration does not hold code 63 at this corner in any run so far.
    * - ss, 85 C, 1.08 V, cap_cmim at wcs
-     - Untrimmed 487.4 ns, code 47, 402.1 ns after 14.64 us (calibration, an earlier cut of the bench that took the untrimmed period before reset release and left d_cosim's output delay at its 1 ns default). This run sets the code of the nonlinearity_hot_code row.
+     - Untrimmed 444.5 ns, code 42, 400.51 ns after 17.94 us, sensor 924.2 ns at 12 pF (calibration). This run sets the code of the nonlinearity_hot_code row, which holds code 49, above what calibration chose here in every run (47 on the first schematic).
 
-The residual of the line fit has the same shape at every corner and code: about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF. Its size barely changes with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current.
+The residual of the line fit has the same shape at every corner and code. On the schematic it read about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF, and its size barely changed with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current. On the extracted core at code 32 it reads -0.70, +0.53 (7 pF) and -0.66 ns at tt and -1.35, +0.48 (6 pF) and -0.66 ns at ff (signoff sim linearity), and at the code-63 crossing -0.80, +0.56 (5 pF) and -0.65 ns. At ff the 2 pF point stands out: the step from 2 to 3 pF is 60.45 ns against 59.11 ns for the next, where tt reads 63.77 and 63.69 ns. That point sets the ff figure of 0.229 %, and its cause is not traced yet.

@@ -168,3 +168,13 @@ The delay bench ramps the node through each threshold at 0.1 to 1.5 V/us and tim
      - 5.50 / 5.35 ns
 
 The price is 31 uW, from 69.4 uW to 100.3 uW at typical (power bench). The smaller window also shortens every period, so the span at ss, -20 C, 1.08 V with code 49 fell from 498.8 ns to 472.2 ns and the nonlinearity rose from 0.208 % to 0.233 % of span against the 0.25 % limit (linearity bench, code=49). At typical it moved from 0.168 % to 0.178 % (linearity bench). Code 49 was chosen by a calibration at 85 C with the wider window. The narrower window lowers the period at code 32 from 387.3 ns to 367.5 ns at typical (power bench), so a hot calibration should now hold a lower code, but the calibration bench has not been run again.
+
+Hand runs on the extracted core took the schematic
+--------------------------------------------------
+
+`tools/run_bench.sh --extracted` copied the cells with the extracted blocks into the run folder and pointed the deck's own includes there, but the linearity, calibration, power, startup and supply benches reach the cells through benches/fixture.spice, which still read the project's cells/. Those runs were labelled extracted and simulated the schematic. The ff, 85 C, 1.08 V run of the linearity bench at code 63 (cap_cmim at wcs) read 0.254 % of span that way. The script now runs every deck in a copy of the tree whose cells/ holds the extracted blocks and whose other folders link to the project's own, so the fixture reads the extracted blocks too.
+
+Time step collapsed in the calibration
+--------------------------------------
+
+With the drawn core extracted, the calibration bench stopped with "Timestep too small" at ff, 1.32 V, 85 C at 18.63 us, while the reference period was counted after cal_done (signoff sim of the calibration bench). On the schematic core it had stopped at ss, 1.08 V, -20 C with the cap_cmim at bcs at 4.91 us, at the first trial's code change, and on the extracted core at that crossing at 18.63 us. ngspice named no node. Lower-order Gear (maxord=2) stopped at the same time at ff. A shunt of 1e12 Ohm on every node (rshunt) carried the ff run to the end but not the ss crossing, and in a full signoff sim it stopped the tt run at 8.86 us and one tt mismatch sample at 4.39 us ("trouble with node code4", a driver input behind 1 kOhm), so it only moved the failures. A maximum step of 1 ns carried both failing runs to the end, with and without the shunt (the failing decks run by hand in a copy): 401.62 ns at code 12 at ff. The calibration bench now holds its maximum step at 1 ns, still under the logic's 2.5 ns output delay, at about twice the run time. The 1 ns step did not carry every run: at the crossing ff, 85 C, 1.08 V with the cap_cmim at wcs the bench still stops at 12.66 us (`tools/run_bench.sh --extracted calibration ff 1.08 85 wcs`), where the 2 ns step with the shunt had finished. The cause is not found; that crossing stays in signoff/pending.

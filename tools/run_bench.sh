@@ -40,16 +40,22 @@ $(for model in "$pdk"/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $model"; done
 setcs sourcepath = ( \$sourcepath $pdk/libs.tech/ngspice/models $pdk/libs.ref/sg13g2_stdcell/spice )
 INIT
 
-# Copy the cells, with the extracted blocks in place of their schematics
-cells=$root/cells
+# With --extracted, run in a copy of the tree whose cells/ holds the extracted
+# blocks in place of their schematics. Every other folder links to the
+# project's own, so decks that reach the cells through benches/fixture.spice
+# see the extracted blocks too.
+tree=$root
 if [ "$extracted" = yes ]; then
-    cells=$folder/cells
-    mkdir -p "$cells"
-    cp "$root"/cells/*.spice "$cells"/
+    tree=$folder/tree
+    mkdir -p "$tree/cells"
+    for entry in "$root"/*; do
+        [ "$(basename "$entry")" = cells ] || ln -s "$entry" "$tree/$(basename "$entry")"
+    done
+    cp "$root"/cells/*.spice "$tree/cells/"
     found=0
     for netlist in "$root"/build/extracted/*.spice; do
         [ -f "$netlist" ] || continue
-        cp "$netlist" "$cells/$(basename "$netlist")"
+        cp "$netlist" "$tree/cells/$(basename "$netlist")"
         echo "run_bench: extracted $(basename "$netlist" .spice)"
         found=1
     done
@@ -58,7 +64,7 @@ fi
 
 # Swap the corner's models in, and set its supply, temperature and parameters last
 {
-    sed -e "s|\$ROOT/cells|$cells|g" -e "s|\$ROOT|$root|g" -e "s|mos_tt\$|mos_$process|" -e "s|cap_typ\$|cap_$cap|" -e "s|res_typ\$|res_$res|" \
+    sed -e "s|\$ROOT|$tree|g" -e "s|mos_tt\$|mos_$process|" -e "s|cap_typ\$|cap_$cap|" -e "s|res_typ\$|res_$res|" \
         -e '/^\.end$/d' "$deck"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
@@ -67,7 +73,7 @@ fi
 } > "$folder/$bench.sp"
 
 cd "$folder"
-export ROOT="$root"
+export ROOT="$tree"
 ngspice -b "$bench.sp" > run.log 2>&1 || { tail -n 30 run.log; echo "run_bench: ngspice failed"; exit 1; }
 if grep -qE '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' run.log; then
     grep -E '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' run.log | head -n 5

@@ -21,27 +21,47 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no extracted layout). The run that made it is named beside it: "bench" is `tools/run_bench.sh BENCH PROCESS VDD TEMP [CAP [RES [PARAMETER=VALUE]]]` at that corner, and "signoff sim" is `signoff sim signoff/pewcap.toml BENCH`, which adds the mismatch samples. CI reruns every row with `signoff run`. The crossings of the ranges, and the one result there that misses a limit, are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
+Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges, one of which did not finish, are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | bench linearity |
-| Nonlinearity, 11 points, code 32 | at most 0.25 % of span | 0.168 % | 0.183 % | 0.173 % | bench linearity |
-| Nonlinearity at the hot-calibrated code 49 (own row) | at most 0.25 % of span | | 0.208 % | | bench linearity, code=49 |
-| Least voltage across the charge source / discharge sink | | 494 / 247 mV | 333 / 261 mV | 695 / 247 mV | bench linearity |
-| Start-up, supply at 90 % to the third rising edge | at most 5 us | 1.09 us | 1.11 us | 0.94 us | bench startup |
-| Reference period at code 32 (spread) | reported, 260 to 540 ns | 387.3 ns | 381.2 ns | 340.2 ns | bench calibration |
-| Reference period after calibration | 392 to 408 ns | 399.7 ns | 398.5 ns | 400.2 ns | bench calibration |
-| Code held after calibration | | 29 | 28 | 18 | bench calibration |
-| Calibration time from reset release | at most 25 us | 14.53 us | 14.57 us | 13.69 us | bench calibration |
-| Sensor period at 12 pF after calibration | | 1015.7 ns | 926.8 ns | 1108.2 ns | bench calibration |
-| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 399.4 to 402.1 ns | | | signoff sim calibration |
-| Hysteresis window, 30 mismatch samples | 150 to 260 mV | 201 to 234.5 mV | 180 to 212.5 mV | 194 to 217.5 mV | signoff sim hysteresis |
-| Tail source-drain voltage at the upper trip, 30 samples | | 282 to 295 mV | 101 to 113 mV | 486 to 499 mV | signoff sim hysteresis |
-| Supply power at code 32, logic excluded | at most 150 uW | 69.4 uW | | | bench power |
-| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 3.07 fF | | | bench noise |
+| Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | signoff sim linearity |
+| Nonlinearity, 11 points, code 32 | at most 0.25 % of span | 0.110 % | 0.125 % | 0.229 % | signoff sim linearity |
+| Nonlinearity at the hot-calibrated code 49 (own row) | at most 0.25 % of span | | 0.190 % | | signoff sim linearity, --at code=49 |
+| Least voltage across the charge source / discharge sink | | 542 / 277 mV | 377 / 290 mV | 713 / 278 mV | signoff sim linearity |
+| Start-up, supply at 90 % to the third rising edge | at most 5 us | 1.64 us | 1.70 us | 1.46 us | signoff sim startup |
+| Reference period at code 32 (spread) | reported, 260 to 540 ns | 367.8 ns | 367.2 ns | 315.7 ns | signoff sim calibration |
+| First whole period after reset release, against the settled period at code 32 | | 411.8 ns (12.0 % long) | 397.5 ns (8.3 %) | 374.1 ns (18.5 %) | signoff sim calibration |
+| Reference period after calibration | 392 to 408 ns | 397.8 ns | 397.8 ns | 401.6 ns | signoff sim calibration |
+| Code held after calibration | | 25 | 25 | 12 | signoff sim calibration |
+| Calibration time from reset release | at most 25 us | 17.18 us | 17.30 us | 16.47 us | signoff sim calibration |
+| Sensor period at 12 pF after calibration | | 1012.2 ns | 919.7 ns | 1126.9 ns | signoff sim calibration |
+| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 399.4 to 400.3 ns (codes 20 to 27) | | | signoff sim calibration |
+| Hysteresis window, 30 mismatch samples | 150 to 260 mV | 188.5 to 217 mV | 168.5 to 197 mV | 181 to 202.5 mV | signoff sim hysteresis |
+| Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 208.5 to 236.5 / 211 to 239 mV | | signoff sim hysteresis |
+| Tail source-drain voltage at the upper trip, 30 samples | | 270 to 284 mV | 87 to 99 mV | 477 to 490 mV | signoff sim hysteresis |
+| Supply power at code 32, logic excluded | at most 150 uW | 102.4 uW | | | signoff sim power |
+| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 3.07 fF | | | signoff sim noise |
+| Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.5 / 2.39 MHz | signoff sim stability |
+| Reference period at code 32 against supply, 1.08 to 1.32 V | | 4.6 ns/V | 15.9 ns/V | 6.3 ns/V | signoff sim supply |
+| Comparator delay to chg, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.77 / 4.90 ns | 5.39 / 3.55 ns | 6.48 / 6.33 ns | signoff sim delay |
+| Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 177 to 216.5 mV over the three corners | | | block sign-off comparator |
+| Trim step error, 10 samples | at most 0.5 LSB | 0.409 LSB | 0.446 LSB | 0.374 LSB | block sign-off mirrors |
+| Skew of chg and chg_b | at most 50 ps | 11.8 ps | 17.5 ps | 11.3 ps | block sign-off buffer |
+| Drop across the on discharge switch at 7.4 uA | at most 40 mV | 2.74 mV | 3.36 mV | 2.77 mV | block sign-off steering |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It weights the mirror current noise over 16 periods at 12 pF and adds the comparator's input noise.
+
+The drawn blocks, from `make layout` (the pictures are written by `make plots`):
+
+| Block | Size | Devices | Picture |
+|---|---|---|---|
+| comparator | 42.06 x 63.46 um | 53 | doc/plots/layout_comparator.png |
+| buffer | 15.00 x 14.47 um | 14 | doc/plots/layout_buffer.png |
+| steering | 17.24 x 11.67 um | 10 | doc/plots/layout_steering.png |
+| mirrors | 179.16 x 96.06 um | 192 | doc/plots/layout_mirrors.png |
+
+Each passes the kit's DRC and LVS in its block sign-off, and `make rules` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each. The comparator's input pair (A B B A) and its latch loads (D C C D D C C D) lie in common centroid with dummies at the row ends; the mirrors interleave the trim array's unit fingers with the fixed part, with dummies at the row ends, and place the sink beside its replica in one orientation. Guard rings surround the comparator and the mirrors.
 
 ## Interface
 
@@ -61,17 +81,22 @@ The calibration logic, pewcap_cal, takes clk (100 MHz), rst_n (asynchronous, act
 
 | Command | What it does |
 |---|---|
-| `make run` | whole circuit at typical: calibration, then a 12 pF sensor, printing untrimmed_ns, cal_time_us, period_ns and sensor_period_ns (about 8 minutes) |
-| `make test` | builds the logic for d_cosim with Verilator, lints it, runs the unit tests of the linearity fit and runs `signoff run` on each configuration in signoff/ |
-| `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
-| `tools/run_bench.sh linearity ss 1.08 -20 wcs wcs` | one bench at one corner |
+| `make run` | whole circuit at typical on the schematic: calibration, then a 12 pF sensor, printing untrimmed_ns, cal_time_us, period_ns and sensor_period_ns (about 8 minutes) |
+| `make layout` | draws the comparator, buffer, steering switches and mirrors with layout/pewcap_layout.py into build/layout |
+| `make rules` | measures the latch-up tie distance and the wide-metal spacing on each drawn block |
+| `make plots` | writes the layout pictures in doc/plots |
+| `make extracted` | extracts each drawn block with `signoff extract` into build/extracted |
+| `make test` | builds the logic for d_cosim with Verilator, lints it, runs the unit tests, draws the layout, measures its rules and runs `signoff run` on each configuration in signoff/ |
+| `make crossings` | the shortest benches at the crossings of the ranges on the extracted core, outside CI |
+| `tools/run_bench.sh [--extracted] linearity ss 1.08 -20 wcs wcs` | one bench at one corner, on the schematic or with the extracted blocks |
+| `signoff run signoff/comparator.toml` | DRC, LVS, extraction and the block's own row for one drawn block (buffer, steering and mirrors alike) |
 
 The test command is `make test`, and CI (.ci/run) calls it.
 
-You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Python 3, the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
+You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each end SIGNOFF PASS in their own configuration. The whole oscillator (signoff/pewcap.toml) ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
 
 ## Status
 
-The oscillator, its mirrors with the trim array, the comparator, the buffer, the steering switches, the selector and the reference capacitor are transistor-level schematics in cells/. The calibration logic is in rtl/ and runs with the transistors through d_cosim. Not built yet: the real-number model and its bench, the measurement logic, the logic's self-checking bench and reset test, the OpenROAD flow, the layout with its own rule script, the datasheet, and the model, layout and logic faults. Each is listed in signoff/pending with its reason, as is every row that is not met.
+The oscillator, its mirrors with the trim array, the comparator, the buffer, the steering switches, the selector and the reference capacitor are transistor-level schematics in cells/. The comparator, the buffer, the steering switches and the mirrors are drawn by one klayout.db script (layout/pewcap_layout.py) that places the kit's PCells, and every oscillator row is simulated with them extracted. The selector, the reference capacitor and the wires between the blocks are not drawn; they stay schematic with estimated loads. The calibration logic is in rtl/ and runs with the transistors through d_cosim. Not built yet: the real-number model and its bench, the measurement logic, the logic's time-out and range flag, the logic's self-checking bench and reset test, the OpenROAD flow, the datasheet, and the model and logic faults. Each is listed in signoff/pending with its reason, as is every result that is not met.
 
-Design failures met so far, with their cause and fix, are kept in doc/notes.rst. The review of the plan, and what covers each of its findings, is in doc/design_review.rst.
+Design failures met so far, with their cause and fix, are kept in doc/notes.rst. The review of the plan and of the first circuit, what covers each finding, and the crossing runs are in doc/design_review.rst.
