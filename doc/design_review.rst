@@ -38,7 +38,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - The linearity budget used the typical span. The smallest span is at ss, -20 C (663 ns, so 1.66 ns allowed), and the series-resistance term alone takes 0.75 ns.
      - minor
      - The budget is set at ss, -20 C. The comparator's regeneration time constant stays under 0.3 ns, and Cint must stay near 0.3 pF after extraction.
-     - The nonlinearity row at ss, -20 C on the extracted core. The core is not drawn yet, so the row is judged on the schematic until then.
+     - The nonlinearity row at ss, -20 C, now judged on the extracted core: 0.125 % of span over 572.1 ns (signoff sim linearity, and the CI run of `signoff run`). Cint itself was not measured after extraction. The period at code 32 at tt, which it enters, reads 374.4 ns on the extracted core against 367.5 ns on the schematic (power bench: signoff sim power, and the schematic figure in doc/notes.rst).
    * - Start-up calibration leaves a temperature drift of about 0.3 %/K, because the window follows temperature while the bench current is fixed.
      - serious for the product
      - The drift is stated in the plan, the measurement logic reports four reference periods beside each 16-period sensor count so that the host can form the ratio, and the datasheet reports the drift of both.
@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - Linearity is judged at code 32 only, but a chip calibrated hot holds a higher code when it cools. Calibrated at 85 C with the cap_cmim high, the code settles near 54, and at ss, -20 C the span then shrinks to about 533 ns, so 0.25 % is 1.33 ns against a budget of 1.30 ns.
      - serious
      - The linearity bench also runs at ss, -20 C, 1.08 V with the highest code that calibration can choose at 85 C, and that case is held to 0.25 %. The budget is redone for that span: 498.8 ns allows 1.25 ns, against a largest deviation of 1.04 ns on the schematic.
-     - The project's own row nonlinearity_hot_code, at ss, -20 C, 1.08 V with code 49. Calibration chose code 47 at ss, 85 C, 1.08 V with the cap_cmim at wcs, and two codes more shrink the span by about 3 %, which covers the count resolution. Mismatch moves the chosen code (27 to 37 over five samples at typical), but calibration then restores the same reference period, and with it the span. On the schematic the row reads 0.208 % over a span of 498.8 ns (bench run of the linearity bench at that corner with code=49).
+     - The project's own row nonlinearity_hot_code, at ss, -20 C, 1.08 V with code 49. Calibration chose code 47 at ss, 85 C, 1.08 V with the cap_cmim at wcs, and two codes more shrink the span by about 3 %, which covers the count resolution. Mismatch moves the chosen code (27 to 37 over five samples at typical), but calibration then restores the same reference period, and with it the span. On the schematic the row read 0.208 % over a span of 498.8 ns with the first comparator (bench run of the linearity bench at that corner with code=49). On the extracted core it reads 0.190 % over 473.3 ns (signoff sim linearity --at code=49, and the CI run), and calibration at ss, 85 C, 1.08 V with the cap_cmim at wcs chose code 42 there (crossing runs below).
 
 Review of the first circuit
 ---------------------------
