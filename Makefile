@@ -6,10 +6,10 @@ BUILD := build
 DRAWN := buffer steering mirrors comparator
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
-RTL := rtl/pewcap_cal.sv rtl/pewcap_cal_cosim.v
+RTL := rtl/pewcap_cal.sv rtl/pewcap_measure.sv rtl/pewcap_logic.sv rtl/pewcap_cal_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout rules plots extracted lint unit run crossings signoff test clean
+.PHONY: all cosim layout rules plots extracted lint unit logic flow run crossings signoff test clean
 
 all: cosim layout
 
@@ -39,12 +39,20 @@ plots: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout doc/plots $(DRAWN)
 
 lint:
-	@echo "linting the calibration logic"
-	verilator --lint-only -Wall rtl/pewcap_cal.sv
+	@echo "linting the logic"
+	verilator --lint-only -Wall rtl/pewcap_cal.sv rtl/pewcap_measure.sv rtl/pewcap_logic.sv --top-module pewcap_logic
 
 unit:
 	@echo "running the unit tests"
 	$(PYTHON) -m unittest discover -s tests -v
+
+# Run the logic testbench with the model, and the reset test
+logic:
+	tools/logic_bench.sh
+
+# Harden the logic with OpenROAD at the slow and fast corners
+flow:
+	flow/run.sh
 
 # Run the whole circuit at typical by hand: calibration, then a 12 pF sensor
 run: $(COSIM)

@@ -43,16 +43,21 @@ vpark ipark 0 0.65
 .control
 set num_threads=1
 
-* Find the static thresholds
+* Find the static thresholds, and write the coarse sweeps for the
+* datasheet's hysteresis loop
 * The coarse sweeps bracket the trips. At 0.1 V/us every 10 uV of threshold
 * error is 0.1 ns of delay, so each trip is then found again in 10 uV steps,
 * starting outside the window so that the latch state is known.
 * Scalars travel between plots as variables.
+set wr_singlescale
+set wr_vecnames
 dc vramp 0.15 0.7 0.5m
+wrdata hysteresis_rise.txt v(trip)
 let half = v(vdd)[0] / 2
 meas dc coarse_upper when v(trip)=$&half rise=1 > /dev/null
 set coarse_upper = "$&coarse_upper"
 dc vramp 0.7 0.15 -0.5m
+wrdata hysteresis_fall.txt v(trip)
 let half = v(vdd)[0] / 2
 meas dc coarse_lower when v(trip)=$&half fall=1 > /dev/null
 set coarse_lower = "$&coarse_lower"

@@ -3,19 +3,32 @@
 module pewcap_cal #(
     parameter int unsigned TARGET = 160,
     parameter int unsigned COUNT_BITS = 12,
-    parameter int unsigned WARMUP_PERIODS = 8
+    parameter int unsigned WARMUP_PERIODS = 8,
+    // The longest period in range is 84 cycles (835 ns at code 0) and start-up
+    // takes up to 1.7 us, so 2048 cycles (20.48 us) cannot cut a working
+    // oscillator. It also lies above a quarter of the 12-bit count's full
+    // scale, so an oscillator slower than 10.24 us saturates the count before
+    // it trips the time-out.
+    parameter int unsigned TIMEOUT = 2048,
+    // The nearer of two codes lies within half a step (1.4 counts at code 0)
+    // plus one count of resolution of the target, so a code in range reads at
+    // most 2 counts off. One step is 2.7 counts at code 0 and 1.3 at code 63,
+    // so an end code that reads 3 or more counts off is a step out of range.
+    parameter int unsigned RANGE_MARGIN = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       osc,
-    input  logic       sense,
+    input  logic       osc_rise,
     output logic [5:0] trim,
-    output logic       sel_ref,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       cal_error,
+    output logic       cal_range
 );
 
     localparam logic [5:0] RESET_CODE = 6'd32;
     localparam logic [COUNT_BITS-1:0] FULL = '1;
+    localparam int unsigned QUIET_BITS = $clog2(TIMEOUT);
+    localparam logic [QUIET_BITS-1:0] QUIET_LAST = QUIET_BITS'(TIMEOUT - 1);
 
     typedef enum logic [2:0] {
         SETTLE,
@@ -25,8 +38,6 @@ module pewcap_cal #(
     } state_t;
 
     state_t state;
-    logic [2:0] osc_sync;
-    logic osc_rise;
     logic [2:0] bit_index;
     logic [2:0] periods;
     logic [3:0] skip;
@@ -36,19 +47,9 @@ module pewcap_cal #(
     logic kept_any;
     logic dropped_any;
     logic floor_trial;
-
-    // Synchronise osc and find its rising edges
-    // The stages reset high, so an osc that is already high at reset release
-    // gives no edge until it has been seen low.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            osc_sync <= '1;
-        end else begin
-            osc_sync <= {osc_sync[1:0], osc};
-        end
-    end
-
-    assign osc_rise = osc_sync[1] & ~osc_sync[2];
+    logic [QUIET_BITS-1:0] quiet;
+    logic timed_out;
+    logic out_of_range;
 
     // Search the code, four counted periods a trial
     always_ff @(posedge clk or negedge rst_n) begin
@@ -64,7 +65,12 @@ module pewcap_cal #(
             kept_any <= 1'b0;
             dropped_any <= 1'b0;
             floor_trial <= 1'b0;
+            quiet <= '0;
+            timed_out <= 1'b0;
+            out_of_range <= 1'b0;
             cal_done <= 1'b0;
+            cal_error <= 1'b0;
+            cal_range <= 1'b0;
         end else begin
             case (state)
                 // Let the bias settle after reset, or drop the period that
@@ -100,6 +106,8 @@ module pewcap_cal #(
                         state <= DONE;
                         if (nearer_dropped(count, dropped_count)) begin
                             trim <= 6'd1;
+                        end else begin
+                            out_of_range <= distance(count) > RANGE_MARGIN[COUNT_BITS-1:0];
                         end
                     end else if (count > TARGET[COUNT_BITS-1:0]) begin
                         kept_count <= count;
@@ -114,6 +122,9 @@ module pewcap_cal #(
                             state <= DONE;
                             if (dropped_any && nearer_dropped(count, dropped_count)) begin
                                 trim <= trim + 1'b1;
+                            end
+                            if (!dropped_any) begin
+                                out_of_range <= distance(count) > RANGE_MARGIN[COUNT_BITS-1:0];
                             end
                         end
                     end else begin
@@ -141,17 +152,27 @@ module pewcap_cal #(
 
                 DONE: begin
                     cal_done <= 1'b1;
+                    cal_error <= timed_out;
+                    cal_range <= out_of_range;
                 end
 
                 default: begin
                     state <= SETTLE;
                 end
             endcase
+
+            // Give up on a silent osc and hold the reset code
+            if (state != DONE) begin
+                quiet <= osc_rise ? '0 : quiet + 1'b1;
+                if (!osc_rise && quiet == QUIET_LAST) begin
+                    state <= DONE;
+                    trim <= RESET_CODE;
+                    timed_out <= 1'b1;
+                    out_of_range <= 1'b0;
+                end
+            end
         end
     end
-
-    // Select the sensor only once the code is held
-    assign sel_ref = !cal_done | !sense;
 
     // Prefer the dropped trial only when it lies strictly nearer the target
     function automatic logic nearer_dropped(input logic [COUNT_BITS-1:0] kept,

@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""Pewcap model bench"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ("mirrors", "steering", "comparator", "buffer", "selector", "reference_cap")
+SLOPES = ("0p1", "0p2", "0p4", "0p7", "1p0", "1p5")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                   r"no such vector|failed!|^Undefined parameter|Unable to open", re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def stdcell_netlist():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    path = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise BenchError(f"no standard-cell netlist at {path}")
+    return path
+
+
+def flatten(path, seen=None):
+    """Inline the project's includes, leaving the leaf blocks to the netlist."""
+    seen = set() if seen is None else seen
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.replace("$ROOT", str(ROOT))
+        found = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if found:
+            name = found[1].strip("\"'")
+            target = (path.parent / name) if not name.startswith("/") else Path(name)
+            if target.stem in LEAVES and target.parent.name == "cells":
+                continue
+            if name == "sg13g2_stdcell.spice":
+                target = stdcell_netlist()
+            if target in seen:
+                continue
+            seen.add(target)
+            if target.suffix == ".spice" and target.is_relative_to(ROOT):
+                lines += flatten(target, seen)
+            else:
+                lines.append(f'.include "{target}"')
+            continue
+        if re.match(r"(?i)^\.(lib|end)\b", line) and not re.match(r"(?i)^\.ends", line):
+            continue
+        lines.append(line)
+    return lines
+
+
+def write_deck(folder, name, body, control, header, netlist):
+    """A deck of the block or circuit, with the corner's models and cells."""
+    text = [f"Pewcap model bench: {name}", f'.include "{netlist}"']
+    text += body[1:] if body and not body[0].startswith(".") else body
+    text += control
+    text += [f'.include "{header}"', ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+def run_spice(deck):
+    """Run one deck in batch mode on one thread and return its output."""
+    print(f"model bench: simulating {deck.name}", flush=True)
+    log, errors = deck.with_suffix(".log"), deck.with_suffix(".err")
+
+    # Keep stderr apart, so that its notes never split a printed line
+    with open(log, "w") as output, open(errors, "w") as error_output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                              stderr=error_output, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    text = log.read_text(errors="replace")
+    found = ERROR.search(text) or ERROR.search(errors.read_text(errors="replace"))
+    if done.returncode != 0 or found:
+        cause = found[0] if found else f"exit {done.returncode}"
+        raise BenchError(f"ngspice stopped on {deck.name} ({cause.strip()}); see {log} and {errors}")
+    return text
+
+
+def figure(text, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})", text)
+    if not found:
+        raise BenchError(f"no figure {name} in the output")
+    return float(found[-1])
+
+
+def node_control(upper, lower):
+    """Sweeps and ramps of the node deck, for the thresholds just found."""
+    below, above = lower - 0.05, upper + 0.05
+    near_upper, near_lower = upper - 3e-3, lower + 3e-3
+    control = [".control", "set num_threads=1", "save v(xdut.node) i(vnode)",
+               "", "* Sweep the node to each threshold from outside the window, every code",
+               "let code = 0", "while code < 64", "  alterparam code = $&code", "  reset",
+               f"  dc vnode {below:.6f} {upper - 2e-3:.6f} 5m",
+               f"  meas dc charge_lower find i(vnode) at={lower:.6f}",
+               f"  meas dc charge_upper find i(vnode) at={near_upper:.6f}",
+               '  set charge = "$&charge_lower $&charge_upper"',
+               f"  dc vnode {above:.6f} {lower + 2e-3:.6f} -5m",
+               f"  meas dc discharge_lower find i(vnode) at={near_lower:.6f}",
+               f"  meas dc discharge_upper find i(vnode) at={upper:.6f}",
+               '  echo "current $&code $charge $&discharge_lower $&discharge_upper"',
+               "  let code = code + 1", "end", "",
+               "* Ramp the node through the window at two slopes, each way, on each capacitor",
+               "alterparam code = 32"]
+    window = (lower + 0.01, upper - 0.01)
+    for selected in (0, 1):
+        for direction, rest, span in (("charge", below, near_upper - below - 1e-3),
+                                      ("discharge", above, near_lower - above + 1e-3)):
+            for slope in (1e6, 2e6):
+                stop = 300e-9 + abs(span) / slope + 20e-9
+                edge = "rise" if direction == "charge" else "fall"
+                start_volt, end_volt = window if direction == "charge" else window[::-1]
+                control += [f"alterparam use_reference = {selected}", f"alterparam slope = {slope:g}",
+                            f"alterparam rest = {rest:.6f}", f"alterparam span = {span:.6f}", "reset",
+                            f"tran 0.1n {stop:.4e} 0 0.1n",
+                            f"meas tran start when v(xdut.node)={start_volt:.6f} {edge}=1",
+                            f"meas tran end when v(xdut.node)={end_volt:.6f} {edge}=1",
+                            "meas tran charge integ i(vnode) from=$&start to=$&end",
+                            f'echo "ramp {selected} {direction} {slope:g} $&charge"']
+    return control + [".endc"]
+
+
+REVERSAL_SLOPES = (0.25e6, 0.5e6, 1e6, 2e6)
+
+
+def reversal_control(upper, lower):
+    """Ramps 30 mV through each threshold, written out for the reversal charge."""
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(xdut.node) i(vnode)", "alterparam code = 32", "alterparam use_reference = 0"]
+    for direction, rest, span in (("rise", lower - 0.05, upper - lower + 0.08),
+                                  ("fall", upper + 0.05, -(upper - lower + 0.08))):
+        for slope in REVERSAL_SLOPES:
+            stop = 300e-9 + abs(span) / slope + 120e-9
+            control += [f"alterparam slope = {slope:g}", f"alterparam rest = {rest:.6f}",
+                        f"alterparam span = {span:.6f}", "reset", f"tran 0.1n {stop:.4e} 0 0.1n",
+                        f"wrdata reversal_{direction}_{slope / 1e6:g}.txt v(xdut.node) i(vnode)"]
+    return control + [".endc"]
+
+
+def between(points, value):
+    """Linear interpolation in a table of (x, y), held at its ends."""
+    if value <= points[0][0]:
+        return points[0][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if value <= x1:
+            return y0 + (y1 - y0) * (value - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def reversal_charge(path, direction, slope, parameters):
+    """Charge that a reversal moves beyond an ideal switch after the comparator's delay.
+
+    The source takes i = I(v) - Cint dv/dt. Ideally I is the charge current up
+    to the crossing plus the delay of benches/delay.sp and the discharge
+    current after it (or the reverse), so what the source took beyond that is
+    the charge of the reversal itself: switch edges and charge sharing.
+    """
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split()
+        if len(fields) == 3:
+            rows.append(tuple(float(field) for field in fields))
+    if len(rows) < 100:
+        raise BenchError(f"no waveform in {path}")
+    upper, lower = parameters["upper_volt"], parameters["lower_volt"]
+    threshold = upper if direction == "rise" else lower
+    crossed = None
+    for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
+        if (v0 - threshold) * (v1 - threshold) <= 0 and v1 != v0 and t0 > 250e-9:
+            crossed = t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
+            break
+    if crossed is None:
+        raise BenchError(f"the node never crossed {threshold:.4f} V in {path}")
+    table = [(point, rise if direction == "rise" else fall) for point, rise, fall in parameters["delay"]]
+    switched = crossed + between(table, slope / 1e6) * 1e-9
+    start, end = crossed - 30e-9, crossed + 100e-9
+    if rows[-1][0] < end:
+        raise BenchError(f"the ramp in {path} ends before the reversal has settled")
+
+    def current(volt, charging):
+        side = "charge_amp" if charging else "discharge_amp"
+        low, high = parameters[side][32]
+        value = low + (high - low) * (volt - lower) / (upper - lower)
+        return value if charging else -value
+
+    taken = ideal = 0.0
+    first = last = None
+    for (t0, v0, i0), (t1, v1, i1) in zip(rows, rows[1:]):
+        if t0 < start or t1 > end:
+            continue
+        first = v0 if first is None else first
+        last = v1
+        middle = (t0 + t1) / 2
+        charging = (middle < switched) == (direction == "rise")
+        taken += (i0 + i1) / 2 * (t1 - t0)
+        ideal += current((v0 + v1) / 2, charging) * (t1 - t0)
+    ideal -= parameters["internal_farad"] * (last - first)
+    return taken - ideal
+
+
+def selector_control(upper, lower):
+    control = [".control", "set num_threads=1"]
+    for side, level in (("lower", lower), ("upper", upper)):
+        control += [f"alterparam level = {level:.6f}", "reset", "op",
+                    "let ron_reference = 0.01 / i(vfar_reference)",
+                    "let ron_sensor = 0.01 / i(vfar_sensor)",
+                    f'echo "ron {side} $&ron_reference $&ron_sensor"']
+    return control + [".endc"]
+
+
+def window_control():
+    """A coarse sweep each way, where the current reverses at each threshold."""
+    return [".control", "set num_threads=1", "save i(vnode)", "alterparam code = 32", "reset",
+            "dc vnode 0.15 0.7 1m", "meas dc upper when i(vnode)=0 fall=1",
+            "dc vnode 0.7 0.15 -1m", "meas dc lower when i(vnode)=0 rise=1", ".endc"]
+
+
+def characterise(folder, header, netlist):
+    """Block simulations that set the model's parameters."""
+    parameters = {}
+
+    # Thresholds and delay against slope from the comparator with its load,
+    # and beside them the window that the node sweeps must reach
+    with ThreadPoolExecutor(4) as pool:
+        delay_job = pool.submit(run_spice, write_deck(folder, "delay", flatten(ROOT / "benches/delay.sp"), [],
+                                                      header, netlist))
+        window = run_spice(write_deck(folder, "window", flatten(ROOT / "model/node.sp"), window_control(),
+                                      header, netlist))
+        upper, lower = figure(window, "upper"), figure(window, "lower")
+
+        # Selector resistance, and node currents and capacitance
+        selector_job = pool.submit(run_spice, write_deck(folder, "selector", flatten(ROOT / "model/selector.sp"),
+                                                         selector_control(upper, lower), header, netlist))
+        node_job = pool.submit(run_spice, write_deck(folder, "node", flatten(ROOT / "model/node.sp"),
+                                                     node_control(upper, lower), header, netlist))
+        reversal_job = pool.submit(run_spice, write_deck(folder, "reversal", flatten(ROOT / "model/node.sp"),
+                                                         reversal_control(upper, lower), header, netlist))
+        delay, selector, node = delay_job.result(), selector_job.result(), node_job.result()
+        reversal_job.result()
+
+    parameters["upper_volt"] = figure(delay, "upper_mv") / 1000
+    parameters["lower_volt"] = figure(delay, "lower_mv") / 1000
+    parameters["delay"] = [(float(label.replace("p", ".")), figure(delay, f"delay_rise_b_ns_{label}"),
+                            figure(delay, f"delay_fall_b_ns_{label}")) for label in SLOPES]
+
+    ron = {side: (float(reference), float(sensor))
+           for side, reference, sensor in re.findall(rf"(?m)^ron (\w+) ({NUMBER}) ({NUMBER})", selector)}
+    if set(ron) != {"lower", "upper"}:
+        raise BenchError("the selector deck printed no resistance")
+    parameters["ron_reference"] = (ron["lower"][0], ron["upper"][0])
+    parameters["ron_sensor"] = (ron["lower"][1], ron["upper"][1])
+
+    currents = re.findall(rf"(?m)^current (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})", node)
+    if [int(row[0]) for row in currents] != list(range(64)):
+        raise BenchError("the node deck printed no current for some code")
+    parameters["charge_amp"] = [(float(row[1]), float(row[2])) for row in currents]
+    parameters["discharge_amp"] = [(-float(row[3]), -float(row[4])) for row in currents]
+
+    # Each ramp's charge is I window / slope - C window, so two slopes give C
+    ramps = {(int(selected), direction, float(slope)): float(charge)
+             for selected, direction, slope, charge in
+             re.findall(rf"(?m)^ramp (\d) (\w+) ({NUMBER}) ({NUMBER})", node)}
+    if len(ramps) != 8:
+        raise BenchError("the node deck printed fewer than eight ramps")
+    window = (upper - 0.01) - (lower + 0.01)
+    capacitance = {}
+    for selected in (0, 1):
+        for direction, sign in (("charge", 1), ("discharge", -1)):
+            slow, fast = ramps[(selected, direction, 1e6)], ramps[(selected, direction, 2e6)]
+            current = (slow - fast) / (window * (1 / 1e6 - 1 / 2e6))
+            capacitance[(selected, direction)] = (current * window / 1e6 - slow) / window * sign
+    internal = [capacitance[(0, "charge")], capacitance[(0, "discharge")]]
+    total = [capacitance[(1, "charge")], capacitance[(1, "discharge")]]
+    parameters["internal_farad"] = sum(internal) / 2
+    parameters["reference_farad"] = sum(total) / 2 - parameters["internal_farad"]
+
+    # Charge of each reversal beyond the comparator's delay, against slope
+    parameters["reversal"] = [(slope / 1e6,
+                               reversal_charge(folder / f"reversal_rise_{slope / 1e6:g}.txt", "rise", slope, parameters),
+                               reversal_charge(folder / f"reversal_fall_{slope / 1e6:g}.txt", "fall", slope, parameters))
+                              for slope in REVERSAL_SLOPES]
+    return parameters
+
+
+def write_parameters(path, parameters):
+    lines = [f"upper_volt {parameters['upper_volt']:.6e}", f"lower_volt {parameters['lower_volt']:.6e}",
+             f"internal_farad {parameters['internal_farad']:.6e}",
+             f"reference_farad {parameters['reference_farad']:.6e}"]
+    for side in (0, 1):
+        lines.append(f"ron_reference {side} {parameters['ron_reference'][side]:.6e}")
+        lines.append(f"ron_sensor {side} {parameters['ron_sensor'][side]:.6e}")
+    for code in range(64):
+        for side in (0, 1):
+            lines.append(f"charge_amp {code} {side} {parameters['charge_amp'][code][side]:.6e}")
+            lines.append(f"discharge_amp {code} {side} {parameters['discharge_amp'][code][side]:.6e}")
+    lines += [f"delay {slope:g} {rise:.6e} {fall:.6e}" for slope, rise, fall in parameters["delay"]]
+    lines += [f"reversal {slope:g} {rise:.6e} {fall:.6e}" for slope, rise, fall in parameters["reversal"]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_period(folder, parameters_file, sensor, extra=()):
+    """The model's period at code 32, on the reference or a sensor."""
+    binary = folder / "model.vvp"
+    if not binary.exists():
+        print("model bench: compiling the model", flush=True)
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/pewcap_model.sv"),
+                        str(ROOT / "model/model_tb.sv")], check=True)
+    arguments = ["vvp", "-n", str(binary), f"+parameters={parameters_file}", *extra]
+    if sensor is not None:
+        arguments += ["+sensor", f"+sensor_pf={sensor}"]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0 or "Error" in done.stdout:
+        raise BenchError(f"the model stopped: {done.stdout.strip()[-300:]}")
+    return figure(done.stdout, "period_ns")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    options = parser.parse_args()
+    if not (options.folder and options.header and options.netlist):
+        raise BenchError("give the run folder, the corner's header and the netlist (or run under signoff)")
+    folder = Path(options.folder).resolve()
+    header, netlist = Path(options.header).resolve(), Path(options.netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"no file {path}")
+
+    # Transistor periods and block parameters side by side
+    with ThreadPoolExecutor(2) as pool:
+        oscillator_job = pool.submit(run_spice, write_deck(folder, "oscillator", flatten(ROOT / "model/oscillator.sp"),
+                                                           [], header, netlist))
+        parameters_job = pool.submit(characterise, folder, header, netlist)
+        oscillator, parameters = oscillator_job.result(), parameters_job.result()
+    periods = {int(selected): float(period)
+               for selected, period in re.findall(rf"(?m)^oscillator (\d) ({NUMBER})", oscillator)}
+    if set(periods) != {0, 1}:
+        raise BenchError("the oscillator deck printed no period")
+
+    parameters_file = folder / "model_parameters.txt"
+    write_parameters(parameters_file, parameters)
+    print(f"model bench: parameters in {parameters_file}", flush=True)
+
+    reference = model_period(folder, parameters_file, None)
+    sensor = model_period(folder, parameters_file, 12)
+
+    # Figures of the blocks, the model and the transistors
+    print(f"upper_threshold_mv = {parameters['upper_volt'] * 1000:.2f}")
+    print(f"lower_threshold_mv = {parameters['lower_volt'] * 1000:.2f}")
+    print(f"internal_ff = {parameters['internal_farad'] * 1e15:.1f}")
+    print(f"reference_pf = {parameters['reference_farad'] * 1e12:.4f}")
+    print(f"charge_code32_ua = {sum(parameters['charge_amp'][32]) / 2 * 1e6:.4f}")
+    print(f"discharge_code32_ua = {sum(parameters['discharge_amp'][32]) / 2 * 1e6:.4f}")
+    print(f"ron_reference_ohm = {max(parameters['ron_reference']):.1f}")
+    print(f"ron_sensor_ohm = {max(parameters['ron_sensor']):.1f}")
+    print(f"model_reference_ns = {reference:.3f}")
+    print(f"transistor_reference_ns = {periods[1]:.3f}")
+    print(f"model_12p_ns = {sensor:.3f}")
+    print(f"transistor_12p_ns = {periods[0]:.3f}")
+    print(f"error_reference_pct = {abs(reference / periods[1] - 1) * 100:.4f}")
+    print(f"error_12p_pct = {abs(sensor / periods[0] - 1) * 100:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

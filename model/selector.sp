@@ -1,0 +1,18 @@
+Pewcap selector resistance
+
+.param vdd=1.2 level=0.4
+.option method=gear reltol=1e-4 trtol=1
+
+vdd vdd 0 {vdd}
+
+* One selector on the reference, one on the sensor, each node held at level
+* and the far side of its closed switch 10 mV lower
+xreference vdd 0 node_reference open_sensor refcap_reference vdd selector
+vnode_reference node_reference 0 {level}
+vfar_reference refcap_reference 0 {level - 10m}
+rsensor_open open_sensor 0 1e12
+
+xsensor vdd 0 node_sensor sensor_sensor open_refcap 0 selector
+vnode_sensor node_sensor 0 {level}
+vfar_sensor sensor_sensor 0 {level - 10m}
+rrefcap_open open_refcap 0 1e12

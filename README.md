@@ -16,7 +16,7 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
   node ──────►│ comparator ├──────►│        │    │
               └────────────┘       └────────┘    │
                                                  └─ comparator input
-  clk, rst_n, osc, sense ──► pewcap_cal (SystemVerilog) ──► trim[5:0], sel_ref, cal_done
+  clk, rst_n, osc, sense ──► pewcap_logic (SystemVerilog) ──► trim[5:0], sel_ref, cal_done, cal_error, cal_range, counts, valid
 ```
 
 ## Results
@@ -75,7 +75,26 @@ Each passes the kit's DRC and LVS in its block sign-off, and `make rules` measur
 | trim[5:0] | input | current code, I = (0.65 + 0.7 code/63) Inom |
 | osc | output | full-swing output, high while the node discharges |
 
-The calibration logic, pewcap_cal, takes clk (100 MHz), rst_n (asynchronous, active low), osc and sense, and drives trim[5:0], sel_ref and cal_done. After reset the code is 32 and the reference is selected. For each bit from 5 down to 0 the logic sets the trial bit, drops the period that the change cut into and one more, and counts the clock over the next four periods. A count above 160 keeps the bit. The logic ends on whichever of the last kept and the last dropped trial lies nearer to 160, raises cal_done and holds the code. Once sense is high the sensor is selected.
+The logic, pewcap_logic, holds the calibration (pewcap_cal) and the measurement (pewcap_measure) behind one synchroniser of osc. After reset the code is 32 and the reference is selected. For each bit from 5 down to 0 the calibration sets the trial bit, drops the period that the change cut into and one more, and counts the clock over the next four periods. A count above 160 keeps the bit. The calibration ends on whichever of the last kept and the last dropped trial lies nearer to 160, raises cal_done and holds the code.
+
+Once cal_done and sense are high, the measurement selects the sensor, drops the period cut by the change and one more, and counts the clock over 16 sensor periods. It then selects the reference, drops two periods likewise and counts four reference periods. Both counts are presented together with valid, and the cycle repeats while sense stays high. You form the ratio of the two counts to cancel the drift of the reference window. When sense falls, the reference is selected again.
+
+| Port | Direction | Reset | Description |
+|---|---|---|---|
+| clk | input | | 100 MHz clock |
+| rst_n | input | | asynchronous reset, active low |
+| osc | input | | oscillator output, asynchronous, synchronised inside |
+| sense | input | | measures the sensor once cal_done is high, synchronised inside |
+| trim[5:0] | output | 32 | current code, held after calibration |
+| sel_ref | output | 1 | 1 selects the reference, 0 the sensor |
+| cal_done | output | 0 | calibration has ended, held until reset |
+| cal_error | output | 0 | raised with cal_done when osc had no rising edge for 2048 cycles; the code is then 32 |
+| cal_range | output | 0 | raised with cal_done when the search ended at code 0 or 63 at least 3 counts from 160 |
+| sensor_count[15:0] | output | 0 | clock cycles over 16 sensor periods, saturating at 0xFFFF |
+| reference_count[15:0] | output | 0 | clock cycles over four reference periods, saturating at 0xFFFF |
+| valid | output | 0 | the counts hold a complete pair taken since sense rose |
+
+valid rises on the clock edge that loads the first pair after sense rises. Every later pair replaces both counts on one edge, and valid stays high through it. valid falls within three cycles after sense falls, and the counts keep their last values. A window also ends when its count saturates, so a stopped osc ends each window with 0xFFFF after 65535 cycles (655 us) instead of holding the logic.
 
 ## Using it
 
@@ -86,6 +105,7 @@ The calibration logic, pewcap_cal, takes clk (100 MHz), rst_n (asynchronous, act
 | `make rules` | measures the latch-up tie distance and the wide-metal spacing on each drawn block |
 | `make plots` | writes the layout pictures in doc/plots |
 | `make extracted` | extracts each drawn block with `signoff extract` into build/extracted |
+| `tools/logic_bench.sh` | the self-checking logic testbench around the real-number model and the reset test, in Icarus Verilog, printing checks, failures and unknown_outputs (under a minute) |
 | `make test` | builds the logic for d_cosim with Verilator, lints it, runs the unit tests, draws the layout, measures its rules and runs `signoff run` on each configuration in signoff/ |
 | `make crossings` | the shortest benches at the crossings of the ranges on the extracted core, outside CI |
 | `tools/run_bench.sh [--extracted] linearity ss 1.08 -20 wcs wcs` | one bench at one corner, on the schematic or with the extracted blocks |
@@ -93,10 +113,10 @@ The calibration logic, pewcap_cal, takes clk (100 MHz), rst_n (asynchronous, act
 
 The test command is `make test`, and CI (.ci/run) calls it.
 
-You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each end SIGNOFF PASS in their own configuration. The whole oscillator (signoff/pewcap.toml) ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
+You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog 13, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each end SIGNOFF PASS in their own configuration. The whole oscillator (signoff/pewcap.toml) ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
 
 ## Status
 
-The oscillator, its mirrors with the trim array, the comparator, the buffer, the steering switches, the selector and the reference capacitor are transistor-level schematics in cells/. The comparator, the buffer, the steering switches and the mirrors are drawn by one klayout.db script (layout/pewcap_layout.py) that places the kit's PCells, and every oscillator row is simulated with them extracted. The selector, the reference capacitor and the wires between the blocks are not drawn; they stay schematic with estimated loads. The calibration logic is in rtl/ and runs with the transistors through d_cosim. Not built yet: the real-number model and its bench, the measurement logic, the logic's time-out and range flag, the logic's self-checking bench and reset test, the OpenROAD flow, the datasheet, and the model and logic faults. Each is listed in signoff/pending with its reason, as is every result that is not met.
+The oscillator, its mirrors with the trim array, the comparator, the buffer, the steering switches, the selector and the reference capacitor are transistor-level schematics in cells/. The comparator, the buffer, the steering switches and the mirrors are drawn by one klayout.db script (layout/pewcap_layout.py) that places the kit's PCells, and every oscillator row is simulated with them extracted. The selector, the reference capacitor and the wires between the blocks are not drawn; they stay schematic with estimated loads. The logic is in rtl/ and runs with the transistors through d_cosim, and its testbench runs it with the real-number model. Not built yet: the model's own bench and its fault, the OpenROAD flow and the datasheet. Each is listed in signoff/pending with its reason, as is every result that is not met.
 
 Design failures met so far, with their cause and fix, are kept in doc/notes.rst. The review of the plan and of the first circuit, what covers each finding, and the crossing runs are in doc/design_review.rst.
