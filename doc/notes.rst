@@ -178,3 +178,13 @@ Time step collapsed in the calibration
 --------------------------------------
 
 With the drawn core extracted, the calibration bench stopped with "Timestep too small" at ff, 1.32 V, 85 C at 18.63 us, while the reference period was counted after cal_done (signoff sim of the calibration bench). On the schematic core it had stopped at ss, 1.08 V, -20 C with the cap_cmim at bcs at 4.91 us, at the first trial's code change, and on the extracted core at that crossing at 18.63 us. ngspice named no node. Lower-order Gear (maxord=2) stopped at the same time at ff. A shunt of 1e12 Ohm on every node (rshunt) carried the ff run to the end but not the ss crossing, and in a full signoff sim it stopped the tt run at 8.86 us and one tt mismatch sample at 4.39 us ("trouble with node code4", a driver input behind 1 kOhm), so it only moved the failures. A maximum step of 1 ns carried both failing runs to the end, with and without the shunt (the failing decks run by hand in a copy): 401.62 ns at code 12 at ff. The calibration bench now holds its maximum step at 1 ns, still under the logic's 2.5 ns output delay, at about twice the run time. The 1 ns step did not carry every run: at the crossing ff, 85 C, 1.08 V with the cap_cmim at wcs the bench still stops at 12.66 us (`tools/run_bench.sh --extracted calibration ff 1.08 85 wcs`), where the 2 ns step with the shunt had finished. The cause is not found; that crossing stays in signoff/pending.
+
+The first model missed the reference period by 1.8 %
+-----------------------------------------------------
+
+The first cut of the model took the comparator's delay to chg_b from benches/delay.sp, the currents at both thresholds, Cint, the reference capacitance and Ron, and nothing else. On the extracted core at tt it read 374.76 ns at the reference against 368.23 ns from the transistor oscillator (1.77 % long) and 937.74 ns at 12 pF against 930.88 ns (0.74 % long). The error was nearly the same in nanoseconds at both capacitors (6.5 and 6.9 ns), so it came from the reversals and not from a capacitance. With the node held by a source and ramped through each threshold, the charge that the source took differed from an ideal switch placed after the comparator's delay by about -30 fC at the upper threshold and +10 fC at the lower one, nearly independent of the slope. The discharge switch shares charge with isnk, and the switch edges put charge on the node. The model bench now measures that charge at four slopes and the model puts it on the node at every reversal. The same parameters then gave 368.14 ns and 931.11 ns (-0.03 % and +0.02 %).
+
+A held node above the window failed at ss
+-----------------------------------------
+
+The model bench's ramps that discharge the held node started from a rest 50 mV above the upper threshold. At ss, -20 C, 1.08 V those transients stopped at once with "Transient solution failed" (signoff sim of the model bench), while the DC sweeps from the same level converged with gmin stepping. Every ramp now rests below the window, moves through it within 100 ns, so that the comparator takes the discharge state, and rests 300 ns before the measured ramp.

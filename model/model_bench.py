@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("mirrors", "steering", "comparator", "buffer", "selector", "reference_cap")
 SLOPES = ("0p1", "0p2", "0p4", "0p7", "1p0", "1p5")
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such vector|failed!|^Undefined parameter|Unable to open", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -93,36 +93,34 @@ def figure(text, name):
 
 
 def node_control(upper, lower):
-    """Sweeps and ramps of the node deck, for the thresholds just found."""
+    """Sweeps and ramps of the node deck, for the window that the coarse sweep found."""
     below, above = lower - 0.05, upper + 0.05
-    near_upper, near_lower = upper - 3e-3, lower + 3e-3
+    inner_lower, inner_upper = lower + 0.01, upper - 0.01
     control = [".control", "set num_threads=1", "save v(xdut.node) i(vnode)",
-               "", "* Sweep the node to each threshold from outside the window, every code",
+               "", "* Sweep the node towards each threshold from outside the window, every code",
                "let code = 0", "while code < 64", "  alterparam code = $&code", "  reset",
                f"  dc vnode {below:.6f} {upper - 2e-3:.6f} 5m",
-               f"  meas dc charge_lower find i(vnode) at={lower:.6f}",
-               f"  meas dc charge_upper find i(vnode) at={near_upper:.6f}",
+               f"  meas dc charge_lower find i(vnode) at={inner_lower:.6f}",
+               f"  meas dc charge_upper find i(vnode) at={inner_upper:.6f}",
                '  set charge = "$&charge_lower $&charge_upper"',
                f"  dc vnode {above:.6f} {lower + 2e-3:.6f} -5m",
-               f"  meas dc discharge_lower find i(vnode) at={near_lower:.6f}",
-               f"  meas dc discharge_upper find i(vnode) at={upper:.6f}",
+               f"  meas dc discharge_lower find i(vnode) at={inner_lower:.6f}",
+               f"  meas dc discharge_upper find i(vnode) at={inner_upper:.6f}",
                '  echo "current $&code $charge $&discharge_lower $&discharge_upper"',
                "  let code = code + 1", "end", "",
                "* Ramp the node through the window at two slopes, each way, on each capacitor",
                "alterparam code = 32"]
-    window = (lower + 0.01, upper - 0.01)
     for selected in (0, 1):
-        for direction, rest, span in (("charge", below, near_upper - below - 1e-3),
-                                      ("discharge", above, near_lower - above + 1e-3)):
+        for direction, first, last in (("charge", below, upper - 4e-3), ("discharge", above, lower + 4e-3)):
             for slope in (1e6, 2e6):
-                stop = 300e-9 + abs(span) / slope + 20e-9
+                stop = 500e-9 + abs(last - first) / slope + 20e-9
                 edge = "rise" if direction == "charge" else "fall"
-                start_volt, end_volt = window if direction == "charge" else window[::-1]
+                start_volt, end_volt = (inner_lower, inner_upper) if direction == "charge" else (inner_upper, inner_lower)
                 control += [f"alterparam use_reference = {selected}", f"alterparam slope = {slope:g}",
-                            f"alterparam rest = {rest:.6f}", f"alterparam span = {span:.6f}", "reset",
-                            f"tran 0.1n {stop:.4e} 0 0.1n",
-                            f"meas tran start when v(xdut.node)={start_volt:.6f} {edge}=1",
-                            f"meas tran end when v(xdut.node)={end_volt:.6f} {edge}=1",
+                            f"alterparam hold = {below:.6f}", f"alterparam start = {first:.6f}",
+                            f"alterparam finish = {last:.6f}", "reset", f"tran 0.1n {stop:.4e} 0 0.1n",
+                            f"meas tran start when v(xdut.node)={start_volt:.6f} {edge}=1 td=500n",
+                            f"meas tran end when v(xdut.node)={end_volt:.6f} {edge}=1 td=500n",
                             "meas tran charge integ i(vnode) from=$&start to=$&end",
                             f'echo "ramp {selected} {direction} {slope:g} $&charge"']
     return control + [".endc"]
@@ -135,12 +133,12 @@ def reversal_control(upper, lower):
     """Ramps 30 mV through each threshold, written out for the reversal charge."""
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save v(xdut.node) i(vnode)", "alterparam code = 32", "alterparam use_reference = 0"]
-    for direction, rest, span in (("rise", lower - 0.05, upper - lower + 0.08),
-                                  ("fall", upper + 0.05, -(upper - lower + 0.08))):
+    for direction, first, last in (("rise", lower - 0.05, upper + 0.03), ("fall", upper + 0.05, lower - 0.03)):
         for slope in REVERSAL_SLOPES:
-            stop = 300e-9 + abs(span) / slope + 120e-9
-            control += [f"alterparam slope = {slope:g}", f"alterparam rest = {rest:.6f}",
-                        f"alterparam span = {span:.6f}", "reset", f"tran 0.1n {stop:.4e} 0 0.1n",
+            stop = 500e-9 + abs(last - first) / slope + 120e-9
+            control += [f"alterparam slope = {slope:g}", f"alterparam hold = {lower - 0.05:.6f}",
+                        f"alterparam start = {first:.6f}", f"alterparam finish = {last:.6f}", "reset",
+                        f"tran 0.1n {stop:.4e} 0 0.1n",
                         f"wrdata reversal_{direction}_{slope / 1e6:g}.txt v(xdut.node) i(vnode)"]
     return control + [".endc"]
 
@@ -174,7 +172,7 @@ def reversal_charge(path, direction, slope, parameters):
     threshold = upper if direction == "rise" else lower
     crossed = None
     for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
-        if (v0 - threshold) * (v1 - threshold) <= 0 and v1 != v0 and t0 > 250e-9:
+        if (v0 - threshold) * (v1 - threshold) <= 0 and v1 != v0 and t0 > 450e-9:
             crossed = t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
             break
     if crossed is None:
@@ -227,14 +225,14 @@ def characterise(folder, header, netlist):
     """Block simulations that set the model's parameters."""
     parameters = {}
 
-    # Thresholds and delay against slope from the comparator with its load,
-    # and beside them the window that the node sweeps must reach
+    # Find the window that the node sweeps must reach, then take the
+    # thresholds and delay against slope from the comparator with its load
+    window = run_spice(write_deck(folder, "window", flatten(ROOT / "model/node.sp"), window_control(),
+                                  header, netlist))
+    upper, lower = figure(window, "upper"), figure(window, "lower")
     with ThreadPoolExecutor(4) as pool:
         delay_job = pool.submit(run_spice, write_deck(folder, "delay", flatten(ROOT / "benches/delay.sp"), [],
                                                       header, netlist))
-        window = run_spice(write_deck(folder, "window", flatten(ROOT / "model/node.sp"), window_control(),
-                                      header, netlist))
-        upper, lower = figure(window, "upper"), figure(window, "lower")
 
         # Selector resistance, and node currents and capacitance
         selector_job = pool.submit(run_spice, write_deck(folder, "selector", flatten(ROOT / "model/selector.sp"),
@@ -261,8 +259,15 @@ def characterise(folder, header, netlist):
     currents = re.findall(rf"(?m)^current (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})", node)
     if [int(row[0]) for row in currents] != list(range(64)):
         raise BenchError("the node deck printed no current for some code")
-    parameters["charge_amp"] = [(float(row[1]), float(row[2])) for row in currents]
-    parameters["discharge_amp"] = [(-float(row[3]), -float(row[4])) for row in currents]
+
+    # Extend the currents from 10 mV inside the window to the thresholds
+    def at_thresholds(inner_low, inner_high):
+        slope = (inner_high - inner_low) / ((upper - 0.01) - (lower + 0.01))
+        return (inner_low + slope * (parameters["lower_volt"] - lower - 0.01),
+                inner_high + slope * (parameters["upper_volt"] - upper + 0.01))
+
+    parameters["charge_amp"] = [at_thresholds(float(row[1]), float(row[2])) for row in currents]
+    parameters["discharge_amp"] = [at_thresholds(-float(row[3]), -float(row[4])) for row in currents]
 
     # Each ramp's charge is I window / slope - C window, so two slopes give C
     ramps = {(int(selected), direction, float(slope)): float(charge)

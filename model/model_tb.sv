@@ -29,6 +29,15 @@ module model_tb;
         sel_ref = $test$plusargs("sensor") ? 1'b0 : 1'b1;
         oscillator.sensor_farad = sensor_pf * 1e-12;
 
+        // Stop a model that never oscillates, by simulated time
+        fork
+            begin
+                #(settle_ns + 20000.0);
+                $display("Error: model: fewer than %0d periods in %.0f ns", periods + 1, settle_ns + 20000.0);
+                $finish(1);
+            end
+        join_none
+
         // Average whole periods after the start
         #(settle_ns);
         @(posedge osc);

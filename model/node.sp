@@ -4,7 +4,6 @@ Pewcap node currents and capacitance with the loop broken at the node
 .include $ROOT/cells/pewcap.spice
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/static_code.spice
-.param upper=0.5 lower=0.3 rest=0.25 slope=1e6 span=0.2
 .option method=gear reltol=1e-4 trtol=1
 
 vdd vdd 0 {vdd}
@@ -21,8 +20,12 @@ xload osc_pad osc vdig 0 sg13g2_buf_1
 cload osc_pad 0 20f
 rpin sensor 0 1e12
 
-* Ramp the node by span from rest after 300 ns, at the given slope. A
-* positive span charges, a negative one discharges.
-.param ramp_start=300n ramp_end={ramp_start + abs(span) / slope}
-vnode node_drive 0 dc {rest} pwl(0 {rest} {ramp_start} {rest} {ramp_end} {rest + span})
+* Hold the node, move it to start within 100 ns, rest there, then ramp it
+* to finish at the given slope. A discharge ramp starts from below too,
+* because an operating point above the window failed at ss and -20 C; the
+* quick move through the window sets the comparator instead. The DC sweeps
+* move vnode itself.
+.param hold=0.25 start=0.25 finish=0.5 slope=1e6
+.param ramp_start=500n ramp_end={ramp_start + abs(finish - start) / slope}
+vnode node_drive 0 dc {hold} pwl(0 {hold} 100n {hold} 200n {start} {ramp_start} {start} {ramp_end} {finish})
 rnode node_drive xdut.node 1m

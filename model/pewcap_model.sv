@@ -139,9 +139,15 @@ module pewcap_model (
         table_points[kind]++;
     endtask
 
-    // Interpolate linearly in the node voltage between the two thresholds
+    // Interpolate linearly in the node voltage between the two thresholds.
+    // Outside the window the value is held, because a resistance taken on
+    // further falls below zero on the way up from 0 V.
     function automatic real between(input real at_lower, input real at_upper, input real volt);
-        return at_lower + (at_upper - at_lower) * (volt - lower_volt) / (upper_volt - lower_volt);
+        real share;
+
+        share = (volt - lower_volt) / (upper_volt - lower_volt);
+        share = share < 0.0 ? 0.0 : share > 1.0 ? 1.0 : share;
+        return at_lower + (at_upper - at_lower) * share;
     endfunction
 
     // Interpolate a table in the slope, held at its ends
