@@ -8,8 +8,9 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 COSIM := $(BUILD)/cosim/pewcap_cal_cosim.so
 RTL := rtl/pewcap_cal.sv rtl/pewcap_measure.sv rtl/pewcap_logic.sv rtl/pewcap_cal_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma := ,
 
-.PHONY: all cosim layout rules plots extracted lint unit logic flow run crossings signoff test clean
+.PHONY: all cosim layout rules plots extracted lint unit logic flow model-runs records datasheet-plots run crossings signoff test clean
 
 all: cosim layout
 
@@ -53,6 +54,38 @@ logic:
 # Harden the logic with OpenROAD at the slow and fast corners
 flow:
 	flow/run.sh
+
+# Run the model bench at the three corners and at typical from -20 to 85 C,
+# outside CI (about 40 minutes)
+MODEL_RUNS := $(BUILD)/signoff/pewcap.sim.model/spec/model
+TEMPERATURE_RUNS := $(BUILD)/signoff/model_temperature/spec/model
+CORNERS := tt_1p20V_27C ss_1p08V_m20C ff_1p32V_85C
+TEMPERATURES := -20 0 50 85
+CORNER_PARAMETERS := $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner)/model_parameters.txt:$(corner))
+TEMPERATURE_PARAMETERS := $(MODEL_RUNS)/tt_1p20V_27C/model_parameters.txt:tt:27 \
+	$(foreach temp,$(TEMPERATURES),$(TEMPERATURE_RUNS)/tt_1p20V_27C_temp_$(temp).0/model_parameters.txt:tt:$(temp))
+VENV := $(BUILD)/venv
+
+model-runs:
+	signoff sim signoff/pewcap.toml model
+	signoff sim signoff/pewcap.toml model --corner tt_1p20V_27C --at temp=$(subst $(eval) ,$(comma),$(TEMPERATURES)) --out $(BUILD)/signoff/model_temperature
+
+# Write the model's records into doc/records from those runs
+records:
+	$(PYTHON) model/records.py linearity $(CORNER_PARAMETERS)
+	$(PYTHON) model/records.py calibration --trace tt_1p20V_27C $(CORNER_PARAMETERS)
+	$(PYTHON) model/records.py temperature $(TEMPERATURE_PARAMETERS)
+	$(PYTHON) model/records.py hysteresis $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner):$(corner))
+
+# Install matplotlib on its own, since the machine has none
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib
+	touch $@
+
+# Draw the datasheet's curves from doc/records into doc/plots
+datasheet-plots: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python doc/plots.py
 
 # Run the whole circuit at typical by hand: calibration, then a 12 pF sensor
 run: $(COSIM)

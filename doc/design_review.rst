@@ -14,7 +14,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - The selector's on-resistance was missing from the period. A transmission gate of 0.6 to 1 kOhm holds back 4 Ron Cb²/Ctot a period, 19 ns per kOhm at the reference and 55 ns at 12 pF, so a model without it misses the 1 % agreement by 2 to 5 %.
      - serious
      - The period equation is a ladder of Cint, Ron, Cpin, Rs and Cs. The model takes Ron of each path at both thresholds from a block simulation at each corner.
-     - The model bench (model_reference and model_12p) with a selector DC sweep. Not built yet, so both rows are on the pending list.
+     - The model bench (model_reference and model_12p), whose selector DC sweep gives Ron of each path at both thresholds (367, 639 and 308 Ohm at the upper threshold at tt, ss and ff). The model agrees with the extracted transistors within @WORST@ at every corner (signoff sim model).
    * - The trim range was centred on an ideal 400 ns. With Cint and the comparator delay, code 32 gives 430 to 450 ns at typical and about 545 ns at 85 C with the cap_cmim at wcs, beyond what code 63 can pull back.
      - serious
      - Inom is set so that code 32 gives about 385 ns at typical, in the middle of the 260 to 540 ns capture range.
@@ -22,7 +22,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - The final choice measured code c + 1, which wraps from 63 to 0 and could overflow the count.
      - serious
      - The logic keeps the counts of the last kept and the last dropped trial (codes c and c + 1) and ends on the one nearer to 160. It keeps 63 at the top, measures code 0 once only when no bit was kept, and saturates its counter.
-     - The calibration bench at every corner and at the two crossings above. The logic bench cases at both ends of the capture range and beyond it come with the logic bench, which is on the pending list.
+     - The calibration bench at every corner and at the two crossings above, and the logic testbench with the model (signoff sim logic), whose cases end at code 0 and code 63 from untrimmed periods of 230 to 600 ns and check each chosen code against the model's own periods at codes c and c + 1.
    * - The comparator tail had no headroom under square-law sizing. At ss, -20 C, 1.08 V the tail was left 20 to 70 mV at the upper trip.
      - serious
      - The input pair runs near moderate inversion with long channels and its bulk on its source, k is set by the DC sweep, and the tail's Vdsat stays under 0.08 V.
@@ -42,11 +42,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - Start-up calibration leaves a temperature drift of about 0.3 %/K, because the window follows temperature while the bench current is fixed.
      - serious for the product
      - The drift is stated in the plan, the measurement logic reports four reference periods beside each 16-period sensor count so that the host can form the ratio, and the datasheet reports the drift of both.
-     - The datasheet's drift sweep on the model, with transistor checks at -20, 27 and 85 C. It comes with the model and the measurement logic, both on the pending list.
+     - The datasheet's drift record on the model from -20 to 85 C at tt (make records), whose parameters come from the model bench at each temperature, which also simulates the transistor oscillator there. The measurement logic reports reference_count beside sensor_count, and the logic testbench checks both against the model's periods.
    * - The quoted periods left out Cint, td and the selector. After calibration the sensor period is about 320 to 1130 ns, so 16 periods reach about 1.9k counts.
      - minor
      - The figures are restated from the full equation, and counters, time-outs and bench stop times use them.
-     - The calibration bench prints the sensor period at 12 pF after sense rises (sensor_period_ns). The logic bench's saturation case comes with the logic bench.
+     - The calibration bench prints the sensor period at 12 pF after sense rises (sensor_period_ns). The logic testbench saturates the calibration count and both 16-bit measurement counts with a slow model and a silent osc.
    * - Linearity is judged at code 32 only, but a chip calibrated hot holds a higher code when it cools. Calibrated at 85 C with the cap_cmim high, the code settles near 54, and at ss, -20 C the span then shrinks to about 533 ns, so 0.25 % is 1.33 ns against a budget of 1.30 ns.
      - serious
      - The linearity bench also runs at ss, -20 C, 1.08 V with the highest code that calibration can choose at 85 C, and that case is held to 0.25 %. The budget is redone for that span: 498.8 ns allows 1.25 ns, against a largest deviation of 1.04 ns on the schematic.
@@ -80,7 +80,7 @@ The schematic that met every transistor row at the three corners was read again 
    * - A dead oscillator hangs calibration, and a period beyond the capture range is reported as calibrated.
      - serious for the product
      - A time-out by count with an error output, and a range flag when the search ends at code 0 or 63 away from the target.
-     - Not built yet. Both belong to the logic's next stage with the logic bench and its cases (osc held low and high, a period far beyond each end, the bias off past reset), and are listed in signoff/pending under calibration_guards.
+     - The logic testbench with the model (signoff sim logic, 103 checks, 0 failed): osc held low and held high, the bias off in mid-trial and past reset each end with cal_error, cal_done and code 32 about 2050 cycles after the last edge, and untrimmed periods of 230 and 600 ns end at code 0 (353.1 ns) and code 63 (448.2 ns) with cal_range raised, while 262 and 533 ns end in range without it. The calibration's time-out is 2048 cycles and its range margin 2 counts.
    * - The period followed the supply by 15.5 ns/V at tt, because the discharge switch parked isnk one Vgs below vdd and its charge was shared with the node at every reversal.
      - serious for the product
      - isnk now parks on a level that does not follow vdd: a cascoded copy of the array reference (ipark) feeds a stack of two NMOS diodes in the steering block, and a follower holds the park node about one Vgs above ground.
@@ -93,11 +93,15 @@ The schematic that met every transistor row at the three corners was read again 
      - minor, a margin
      - The comparator's delay against input slope is measured on its own (benches/delay.sp: the comparator loaded by the buffer, the node ramped through each threshold at 0.1 to 1.5 V/us, the delays to chg and chg_b from the static threshold). The second cut of the comparator cut its slope-dependent part on the schematic.
      - The delay bench at the three corners, and the nonlinearity rows on the extracted core: 0.110, 0.125 and 0.229 % of span at tt, ss and ff at code 32, and 0.190 % at ss, -20 C, 1.08 V with code 49 (signoff sim linearity, the last with --at code=49); at ff, 85 C, 1.08 V with code 63 and the cap_cmim at wcs it reads 0.187 % (crossing runs below). The curve is below.
+   * - After sense selects the sensor, and after any later change of the selection, the node starts from the voltage left on the newly connected capacitor, so the first periods are wrong. A reset in mid-calibration must also restart cleanly.
+     - serious for the product
+     - The measurement logic drops the period that a change of selection cuts and one more before it counts, as calibration does after a code change, and ignores an edge that left osc before the change. The calibration restarts from code 32 on any reset.
+     - The logic testbench with the model (signoff sim logic): the sensor and reference counts at 2 and 12 pF match 16 and four settled periods of the model within one count, each window spans 18 and 6 edges, and a reset in mid-calibration ends on the same code as an uninterrupted run. The planted fault measure_discard_one (one period fewer dropped) fails that bench.
 
 Comparator delay against input slope
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The delay bench ramps the node through each static threshold at a fixed slope, with the comparator loaded by the buffer and the buffer by the steering switches, and times chg from the node crossing the threshold (signoff sim of the delay bench, all four drawn blocks extracted). A rise is the node rising through the upper threshold. chg_b follows chg within 20 ps at every point. Each cell reads rise / fall in ns. The model of the next stage takes this curve.
+The delay bench ramps the node through each static threshold at a fixed slope, with the comparator loaded by the buffer, whose outputs drive no switch in this bench, and times chg from the node crossing the threshold (signoff sim of the delay bench, all four drawn blocks extracted). A rise is the node rising through the upper threshold. chg_b follows chg within 20 ps at every point. Each cell reads rise / fall in ns. The model takes the delays to chg_b, and the model bench measures separately the charge that each reversal moves on the node beyond a switch placed after this delay, which also covers the switches' load on the buffer (doc/notes.rst).
 
 .. list-table::
    :header-rows: 1

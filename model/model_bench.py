@@ -308,7 +308,9 @@ def write_parameters(path, parameters):
             lines.append(f"discharge_amp {code} {side} {parameters['discharge_amp'][code][side]:.6e}")
     lines += [f"delay {slope:g} {rise:.6e} {fall:.6e}" for slope, rise, fall in parameters["delay"]]
     lines += [f"reversal {slope:g} {rise:.6e} {fall:.6e}" for slope, rise, fall in parameters["reversal"]]
-    path.write_text("\n".join(lines) + "\n")
+    partial = path.with_suffix(".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
 
 
 def model_period(folder, parameters_file, sensor, extra=()):

@@ -50,19 +50,23 @@ module pewcap_model (
     real now_ns = 0.0;
     real last_edge_ns = 0.0;
     int edges = 0;
+    logic loaded = 1'b0;
 
     assign osc = !charging;
 
-    // Default currents, so the model runs before any file is read
+    // Default currents, so the model runs before any file is read. A file
+    // read at time 0 may come first, and then the defaults stay out.
     initial begin
-        for (int code = 0; code < 64; code++) begin
-            for (int side = 0; side < 2; side++) begin
-                charge_amp[code][side] = 5.5e-6 * (0.65 + 0.7 * code / 63.0);
-                discharge_amp[code][side] = charge_amp[code][side];
+        if (!loaded) begin
+            for (int code = 0; code < 64; code++) begin
+                for (int side = 0; side < 2; side++) begin
+                    charge_amp[code][side] = 5.5e-6 * (0.65 + 0.7 * code / 63.0);
+                    discharge_amp[code][side] = charge_amp[code][side];
+                end
             end
+            add_point(DELAY, 1.0, 5.0, 5.0);
+            add_point(REVERSAL, 1.0, 0.0, 0.0);
         end
-        add_point(DELAY, 1.0, 5.0, 5.0);
-        add_point(REVERSAL, 1.0, 0.0, 0.0);
     end
 
     // Read "name value" lines; tables take "name index value"
@@ -73,6 +77,7 @@ module pewcap_model (
         string line;
         int index;
         int side;
+        int currents;
         real value;
         real slope;
         real rise;
@@ -84,6 +89,8 @@ module pewcap_model (
             $finish(1);
         end
         table_points = '{0, 0};
+        currents = 0;
+        loaded = 1'b1;
         while (!$feof(file)) begin
             found = $fgets(line, file);
             if (found == 0 || line.len() < 2 || line[0] == "#") begin
@@ -107,9 +114,11 @@ module pewcap_model (
             end else if (name == "charge_amp") begin
                 found = $sscanf(line, "%s %d %d %g", name, index, side, value);
                 charge_amp[index][side] = value;
+                currents++;
             end else if (name == "discharge_amp") begin
                 found = $sscanf(line, "%s %d %d %g", name, index, side, value);
                 discharge_amp[index][side] = value;
+                currents++;
             end else if (name == "delay") begin
                 found = $sscanf(line, "%s %g %g %g", name, slope, rise, fall);
                 add_point(DELAY, slope, rise, fall);
@@ -122,6 +131,10 @@ module pewcap_model (
             end
         end
         $fclose(file);
+        if (currents != 256) begin
+            $display("Error: model: %0d of the 256 currents in %s", currents, path);
+            $finish(1);
+        end
         if (table_points[DELAY] < 2 || table_points[REVERSAL] < 2) begin
             $display("Error: model: fewer than two delay or reversal points in %s", path);
             $finish(1);

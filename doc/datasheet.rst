@@ -1,0 +1,320 @@
+Pewcap capacitive sensor front end
+==================================
+
+Pewcap turns a 2 to 12 pF capacitive sensor into the period of a relaxation oscillator on the IHP SG13G2 process. A trimmed current of about 6 uA charges and discharges the selected capacitor between the two thresholds of a comparator whose hysteresis comes from positive feedback in its own load, about 200 mV around the 0.4 V threshold input. At start-up the calibration logic trims the current with a 6-bit successive-approximation search until the on-chip 5 pF cap_cmim reference gives a period within 2 % of 400 ns (160 counts of the 100 MHz clock over four periods). The measurement logic then counts the clock over 16 sensor periods and four reference periods beside them, so that you can form their ratio and cancel the drift of the window with temperature.
+
+The period follows the ladder of the node (Cint), the selector's resistance Ron, the capacitor behind it and, for the sensor, its pin capacitance, series resistance Rs and plate Cs:
+
+    T = 2 Ctot dV / I - 4 Ron Cb^2 / Ctot - 4 Rs Cs^2 / (Cs + Cpin + Cint) + 4 td
+
+where dV is the window, I the current, Cb the capacitance behind the selector and td the time from a threshold crossing to the reversal of the current. The real-number model in model/pewcap_model.sv integrates this ladder step by step rather than using the closed form.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V analog supply and ground
+   * - ibias
+     - input
+     - 5 uA bias current into the pin
+   * - vthr
+     - input
+     - 0.4 V threshold, high impedance
+   * - sensor
+     - inout
+     - sensor electrode
+   * - osc
+     - output
+     - full-swing oscillator output, high while the node discharges
+   * - clk
+     - input
+     - 100 MHz count clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - sense
+     - input
+     - starts the sensor measurement once cal_done is high
+   * - trim[5:0], sel_ref
+     - internal
+     - current code (32 after reset) and capacitor select (1 selects the reference), from the logic to the oscillator
+   * - cal_done, cal_error, cal_range
+     - output
+     - calibration ended, ended by the time-out of 2048 cycles with code 32, ended at code 0 or 63 at least 3 counts from 160
+   * - sensor_count[15:0], reference_count[15:0], valid
+     - output
+     - clock counts over 16 sensor and four reference periods, saturating at 0xFFFF, and the flag that a complete pair is held
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corner of the tables
+   * - Supply vdd
+     - 1.08 to 1.32 V
+     - 1.2 V (tt), 1.08 V (ss), 1.32 V (ff)
+   * - Temperature
+     - -20 to 85 C
+     - 27 C (tt), -20 C (ss), 85 C (ff)
+   * - Process
+     - ss to ff, passives bcs to wcs
+     - passives typical (tt), wcs (ss), bcs (ff)
+   * - Bias current ibias
+     - 5 uA
+     -
+   * - Threshold vthr
+     - 0.4 V through 10 kOhm, 1 pF at the pin
+     -
+   * - Sensor
+     - 2 to 12 pF in series with 1 kOhm, 2 pF from the pin to ground
+     -
+   * - Count clock
+     - 100 MHz, 100 ps edges
+     -
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 14 12 12 12 14
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source and run
+   * - Period rises at every step, 2 to 12 pF
+     - code 32
+     - yes
+     - yes
+     - yes
+     - yes
+     - extracted, signoff sim linearity
+   * - Nonlinearity, 11 points from 2 to 12 pF
+     - code 32
+     - at most 0.25 % of span
+     - 0.110 %
+     - 0.125 %
+     - 0.229 %
+     - extracted, signoff sim linearity
+   * - Nonlinearity, 11 points, at the code of a hot calibration
+     - code 49
+     - at most 0.25 % of span
+     -
+     - 0.190 %
+     -
+     - extracted, signoff sim linearity --at code=49
+   * - Nonlinearity, 101 points from 2 to 12 pF
+     - code 32
+     - record
+     - @NL101_TT@
+     - @NL101_SS@
+     - @NL101_FF@
+     - model, make records
+   * - Reference period before calibration (spread)
+     - code 32
+     - reported
+     - 367.8 ns
+     - 367.2 ns
+     - 315.7 ns
+     - extracted with the logic, signoff sim calibration
+   * - Reference period after calibration
+     -
+     - 392 to 408 ns
+     - 397.8 ns
+     - 397.8 ns
+     - 401.6 ns
+     - extracted with the logic, signoff sim calibration
+   * - Reference period after calibration, 5 mismatch samples
+     -
+     - 392 to 408 ns
+     - 399.4 to 400.3 ns
+     -
+     -
+     - extracted with the logic, signoff sim calibration
+   * - Code after calibration
+     -
+     -
+     - 25
+     - 25
+     - 12
+     - extracted with the logic, signoff sim calibration
+   * - Calibration time from reset release
+     -
+     - at most 25 us
+     - 17.18 us
+     - 17.30 us
+     - 16.47 us
+     - extracted with the logic, signoff sim calibration
+   * - Sensor period after calibration
+     - 12 pF
+     -
+     - 1012.2 ns
+     - 919.7 ns
+     - 1126.9 ns
+     - extracted with the logic, signoff sim calibration
+   * - Hysteresis window, 30 mismatch samples
+     -
+     - 150 to 260 mV
+     - 188.5 to 217 mV
+     - 168.5 to 197 mV
+     - 181 to 202.5 mV
+     - extracted, signoff sim hysteresis
+   * - Hysteresis window at ss and 85 C, 30 samples
+     - 1.08 V / 1.32 V
+     - 150 to 260 mV
+     -
+     - 208.5 to 236.5 / 211 to 239 mV
+     -
+     - extracted, signoff sim hysteresis
+   * - Start-up, supply at 90 % to the third rising edge
+     -
+     - at most 5 us
+     - 1.64 us
+     - 1.70 us
+     - 1.46 us
+     - extracted, signoff sim startup
+   * - Supply power, logic excluded
+     - code 32
+     - at most 150 uW
+     - 102.4 uW
+     -
+     -
+     - extracted, signoff sim power
+   * - Phase margin of the sink replica loop
+     -
+     - at least 60 degrees
+     - 70.5 degrees
+     - 68.8 degrees
+     - 71.5 degrees
+     - extracted, signoff sim stability
+   * - Reference period against supply, 1.08 to 1.32 V
+     - code 32
+     -
+     - 4.6 ns/V
+     - 15.9 ns/V
+     - 6.3 ns/V
+     - extracted, signoff sim supply
+   * - Model against transistors, reference
+     - code 32
+     - at most 1 %
+     - @MR_TT@
+     - @MR_SS@
+     - @MR_FF@
+     - model against extracted, signoff sim model
+   * - Model against transistors, 12 pF sensor
+     - code 32
+     - at most 1 %
+     - @M12_TT@
+     - @M12_SS@
+     - @M12_FF@
+     - model against extracted, signoff sim model
+   * - Capacitance noise at 12 pF over 16 periods (estimate)
+     -
+     - at most 5 fF rms (stretch)
+     - 3.07 fF
+     -
+     -
+     - extracted, estimate from .noise, signoff sim noise
+   * - Failed checks of the logic testbench (103 checks)
+     -
+     - 0
+     - 0
+     -
+     -
+     - logic with the model in Icarus, signoff sim logic
+   * - Outputs unknown after reset
+     -
+     - 0
+     - 0
+     -
+     -
+     - logic in Icarus, signoff sim logic
+   * - Worst setup / hold slack of the logic at 100 MHz, slow and fast corners, 5 % derate
+     -
+     - at least 0 ns
+     - 1.659 / 0.127 ns
+     -
+     -
+     - OpenROAD flow, signoff sim flow
+   * - Violations after detailed routing
+     -
+     - 0
+     - 0
+     -
+     -
+     - OpenROAD flow, signoff sim flow
+
+The noise figure is an estimate from .noise on the linearised oscillator: ngspice has no periodic noise analysis and its devices are silent in a transient, so the clocked circuit's noise cannot be simulated directly.
+
+Temperature drift
+-----------------
+
+@DRIFT@
+
+Period against supply
+---------------------
+
+The discharge switch's park level no longer follows vdd, so the reference period at code 32 moves by 4.6 ns/V at tt, 15.9 ns/V at ss and 6.3 ns/V at ff (signoff sim supply, extracted). At ss, -20 C most of the change lies between 1.08 and 1.2 V, and it has not been traced to a block.
+
+.. image:: plots/period_supply.png
+
+Curves
+------
+
+@CURVES@
+
+Layout
+------
+
+The comparator, the buffer, the steering switches and the mirrors are drawn by layout/pewcap_layout.py from the PDK's PCells, with common-centroid input and mirror pairs, guard rings and substrate ties. Each passes the PDK's DRC and LVS in its own sign-off (`signoff run signoff/BLOCK.toml`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 15 35
+
+   * - Block
+     - Size
+     - Devices
+     - Picture
+   * - comparator
+     - 42.06 x 63.46 um
+     - 53
+     - plots/layout_comparator.png
+   * - buffer
+     - 15.00 x 14.47 um
+     - 14
+     - plots/layout_buffer.png
+   * - steering
+     - 17.24 x 11.67 um
+     - 10
+     - plots/layout_steering.png
+   * - mirrors
+     - 179.16 x 96.06 um
+     - 192
+     - plots/layout_mirrors.png
+
+The logic (pewcap_logic) is hardened by flow/run.sh on the PDK's stock OpenROAD flow with sg13g2_stdcell. Its picture is not part of this datasheet.
+
+Open items
+----------
+
+What is not met or not run is listed in signoff/pending, which CI prints. At the crossing ff, 85 C, 1.08 V with the cap_cmim at wcs the calibration bench stops with "Timestep too small" at 12.66 us on the extracted core, so that crossing has no calibration result from the bench as it stands.

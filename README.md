@@ -45,6 +45,10 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.5 / 2.39 MHz | signoff sim stability |
 | Reference period at code 32 against supply, 1.08 to 1.32 V | | 4.6 ns/V | 15.9 ns/V | 6.3 ns/V | signoff sim supply |
 | Comparator delay to chg, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.77 / 4.90 ns | 5.39 / 3.55 ns | 6.48 / 6.33 ns | signoff sim delay |
+| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | @MR_TT@ | @MR_SS@ | @MR_FF@ | signoff sim model |
+| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | @M12_TT@ | @M12_SS@ | @M12_FF@ | signoff sim model |
+| Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
+| Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
 | Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 177 to 216.5 mV over the three corners | | | block sign-off comparator |
 | Trim step error, 10 samples | at most 0.5 LSB | 0.409 LSB | 0.446 LSB | 0.374 LSB | block sign-off mirrors |
 | Skew of chg and chg_b | at most 50 ps | 11.8 ps | 17.5 ps | 11.3 ps | block sign-off buffer |
@@ -105,7 +109,11 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 | `make rules` | measures the latch-up tie distance and the wide-metal spacing on each drawn block |
 | `make plots` | writes the layout pictures in doc/plots |
 | `make extracted` | extracts each drawn block with `signoff extract` into build/extracted |
-| `tools/logic_bench.sh` | the self-checking logic testbench around the real-number model and the reset test, in Icarus Verilog, printing checks, failures and unknown_outputs (under a minute) |
+| `make logic` | the self-checking logic testbench around the real-number model and the reset test, in Icarus Verilog, printing checks, failures and unknown_outputs (under a minute) |
+| `make flow` | hardens pewcap_logic with the PDK's stock OpenROAD flow at the slow and fast corners and prints setup_slack_ns, hold_slack_ns and route_violations (about 3 minutes) |
+| `signoff sim signoff/pewcap.toml model` | the model bench: block simulations for the model's parameters, the model and the transistor oscillator at the reference and at 12 pF, at each corner (about 20 minutes) |
+| `make records` | the model's long records in doc/records: linearity over 101 points at each corner, the drift from -20 to 85 C and calibration across the capture range (needs the model bench's runs) |
+| `make datasheet-plots` | the datasheet's curves in doc/plots, from doc/records |
 | `make test` | builds the logic for d_cosim with Verilator, lints it, runs the unit tests, draws the layout, measures its rules and runs `signoff run` on each configuration in signoff/ |
 | `make crossings` | the shortest benches at the crossings of the ranges on the extracted core, outside CI |
 | `tools/run_bench.sh [--extracted] linearity ss 1.08 -20 wcs wcs` | one bench at one corner, on the schematic or with the extracted blocks |
@@ -113,10 +121,10 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 
 The test command is `make test`, and CI (.ci/run) calls it.
 
-You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog 13, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each end SIGNOFF PASS in their own configuration. The whole oscillator (signoff/pewcap.toml) ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
+You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. `make datasheet-plots` installs matplotlib from PyPI into a virtual environment under build/. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each end SIGNOFF PASS in their own configuration. The whole oscillator (signoff/pewcap.toml) ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
 
 ## Status
 
-The oscillator, its mirrors with the trim array, the comparator, the buffer, the steering switches, the selector and the reference capacitor are transistor-level schematics in cells/. The comparator, the buffer, the steering switches and the mirrors are drawn by one klayout.db script (layout/pewcap_layout.py) that places the kit's PCells, and every oscillator row is simulated with them extracted. The selector, the reference capacitor and the wires between the blocks are not drawn; they stay schematic with estimated loads. The logic is in rtl/ and runs with the transistors through d_cosim, and its testbench runs it with the real-number model. Not built yet: the model's own bench and its fault, the OpenROAD flow and the datasheet. Each is listed in signoff/pending with its reason, as is every result that is not met.
+The oscillator, its mirrors with the trim array, the comparator, the buffer, the steering switches, the selector and the reference capacitor are transistor-level schematics in cells/. The comparator, the buffer, the steering switches and the mirrors are drawn by one klayout.db script (layout/pewcap_layout.py) that places the kit's PCells, and every oscillator row is simulated with them extracted. The selector, the reference capacitor and the wires between the blocks are not drawn; they stay schematic with estimated loads. The logic (rtl/pewcap_logic.sv with the calibration and the measurement) runs with the transistors through d_cosim, with the real-number model in its testbench, and through OpenROAD (flow/). The model (model/pewcap_model.sv) takes its parameters from block simulations at each corner in its bench (model/model_bench.py). doc/datasheet.rst is the datasheet. What is not met is listed in signoff/pending with its reason.
 
 Design failures met so far, with their cause and fix, are kept in doc/notes.rst. The review of the plan and of the first circuit, what covers each finding, and the crossing runs are in doc/design_review.rst.
