@@ -55,12 +55,12 @@ logic:
 flow:
 	flow/run.sh
 
-# Run the model bench at the three corners and at typical from -20 to 85 C,
+# Run the model bench at the three corners and at typical at -20 and 85 C,
 # outside CI (about 40 minutes)
 MODEL_RUNS := $(BUILD)/signoff/pewcap.sim.model/spec/model
 TEMPERATURE_RUNS := $(BUILD)/signoff/model_temperature/spec/model
 CORNERS := tt_1p20V_27C ss_1p08V_m20C ff_1p32V_85C
-TEMPERATURES := -20 0 50 85
+TEMPERATURES := -20 85
 CORNER_PARAMETERS := $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner)/model_parameters.txt:$(corner))
 TEMPERATURE_PARAMETERS := $(MODEL_RUNS)/tt_1p20V_27C/model_parameters.txt:tt:27 \
 	$(foreach temp,$(TEMPERATURES),$(TEMPERATURE_RUNS)/tt_1p20V_27C_temp_$(temp).0/model_parameters.txt:tt:$(temp))

@@ -42,6 +42,7 @@ vpark ipark 0 0.65
 
 .control
 set num_threads=1
+save v(trip) v(vdd)
 
 * Find the static thresholds, and write the coarse sweeps for the
 * datasheet's hysteresis loop
@@ -101,6 +102,7 @@ foreach label $labels
   let slope = slopes[index] * 1e6
   alterparam slope = $&slope
   reset
+  save v(node) v(chg) v(chg_b) v(vdd)
 
   * Hold the step at 0.1 ns. A 0.05 ns step moves no delay by more than 0.01 ns.
   let stop = 1.2e-6 + 2 * 0.16 / slope
@@ -143,6 +145,9 @@ foreach label $labels
   let const.fast_rise = rise
   let const.fast_fall = fall
   let const.index = const.index + 1
+
+  * Free the ramp's plot before the next
+  destroy all
 end
 
 * Take the slope-dependent part, 0.1 V/us less 1.5 V/us

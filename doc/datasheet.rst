@@ -124,10 +124,10 @@ Electrical characteristics
      - extracted, signoff sim linearity --at code=49
    * - Nonlinearity, 101 points from 2 to 12 pF
      - code 32
-     - record
-     - @NL101_TT@
-     - @NL101_SS@
-     - @NL101_FF@
+     - record (see Curves)
+     - 0.310 %
+     - 0.312 %
+     - 0.366 %
      - model, make records
    * - Reference period before calibration (spread)
      - code 32
@@ -216,16 +216,16 @@ Electrical characteristics
    * - Model against transistors, reference
      - code 32
      - at most 1 %
-     - @MR_TT@
-     - @MR_SS@
-     - @MR_FF@
+     - 0.014 % (368.18 against 368.23 ns)
+     - 0.601 % (369.70 against 367.49 ns)
+     - 0.111 % (315.72 against 316.07 ns)
      - model against extracted, signoff sim model
    * - Model against transistors, 12 pF sensor
      - code 32
      - at most 1 %
-     - @M12_TT@
-     - @M12_SS@
-     - @M12_FF@
+     - 0.029 % (931.15 against 930.88 ns)
+     - 0.115 % (845.33 against 844.36 ns)
+     - 0.015 % (871.05 against 870.92 ns)
      - model against extracted, signoff sim model
    * - Capacitance noise at 12 pF over 16 periods (estimate)
      -
@@ -268,19 +268,58 @@ The noise figure is an estimate from .noise on the linearised oscillator: ngspic
 Temperature drift
 -----------------
 
-@DRIFT@
+Calibration runs once, at start-up, and the comparator's window follows temperature while the bias current is fixed, so the raw period drifts. The record below holds the code that calibration chooses at 27 C (code 24 on the model) and takes the model's parameters from the model bench at tt at -20, 27 and 85 C (make model-runs and make records, doc/records/temperature.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Temperature
+     - Reference period
+     - 12 pF sensor period
+     - Ratio, 4 sensor / reference
+   * - -20 C
+     - 370.14 ns
+     - 938.10 ns
+     - 10.1377
+   * - 27 C
+     - 402.98 ns
+     - 1025.07 ns
+     - 10.1750
+   * - 85 C
+     - 427.98 ns
+     - 1089.76 ns
+     - 10.1852
+
+From -20 to 85 C the raw 12 pF period moves by 14.8 % of its 27 C value (1409 ppm/K), and the ratio of the sensor count to the reference count moves by 0.47 % (45 ppm/K). You should therefore always form the ratio of sensor_count to reference_count, which the measurement logic presents together.
+
+The same model bench simulates the transistor oscillator at code 32 at each temperature (signoff sim of the model bench with --at temp, extracted). The reference period reads 338.10, 368.23 and 391.13 ns at -20, 27 and 85 C, and the 12 pF period 930.88 ns at 27 C and 989.84 ns at 85 C, where the model reads 368.18 and 390.99 ns at the reference and 931.15 and 989.96 ns at 12 pF. At -20 C the transistor run with the 12 pF sensor stopped with "Timestep too small" at 7.34 us, so there is no transistor figure at 12 pF there, which stands in signoff/pending. The model with the -20 C parameters, run at code 32 by model/model_tb.sv, reads 338.26 ns at the reference against 338.10 ns on the transistors, and 852.01 ns at 12 pF.
+
+.. image:: plots/temperature.png
 
 Period against supply
 ---------------------
 
 The discharge switch's park level no longer follows vdd, so the reference period at code 32 moves by 4.6 ns/V at tt, 15.9 ns/V at ss and 6.3 ns/V at ff (signoff sim supply, extracted). At ss, -20 C most of the change lies between 1.08 and 1.2 V, and it has not been traced to a block.
 
-.. image:: plots/period_supply.png
+.. image:: plots/supply.png
 
 Curves
 ------
 
-@CURVES@
+The period against sensor capacitance comes from the model at code 32 over 101 points (make records, doc/records/linearity.csv). The lower panel gives the deviation from the least-squares line in % of span. On the model the nonlinearity over 101 points reads 0.310, 0.312 and 0.366 % of span at tt, ss and ff, above the 0.25 % limit, and over the 11 points of the specification 0.269, 0.270 and 0.317 %, where the extracted transistors read 0.110, 0.125 and 0.229 % (signoff sim linearity). The model's period is 0.53 % short at 2 pF at tt (295.63 against 297.21 ns) and within 0.11 % of the transistors from 3 to 12 pF. A bow of a few tenths of a percent of span is finer than the model resolves, so this record does not measure the circuit's linearity, and the transistor figures stand. The small kink near 6.3 pF lies where the node slope passes 0.7 V/us, a corner of the model's piecewise-linear delay table.
+
+.. image:: plots/linearity.png
+
+The hysteresis loop is the comparator's output against the node voltage, swept up and down in 0.5 mV steps with the comparator loaded by the buffer (extracted comparator, no mismatch, the DC sweeps of benches/delay.sp inside the model bench, doc/records/hysteresis.csv). The window reads 203.0 mV at tt, 183.0 mV at ss and 192.0 mV at ff.
+
+.. image:: plots/hysteresis.png
+
+The calibration trace shows the trim code and the reference period during one start-up calibration at tt (model with the logic, make records, doc/records/calibration_trace.csv). The model already oscillates when reset is released, so the bias start-up is not in it. It ends at code 24 and 402.98 ns after 16.57 us. On the extracted transistors with the logic the same calibration ends at code 25 and 397.8 ns after 17.18 us (signoff sim calibration).
+
+.. image:: plots/calibration.png
+
+Across the capture range the model calibrates untrimmed periods of 260 to 540 ns to within 1.7 % of 400 ns at tt, ss and ff (doc/records/calibration.csv). An untrimmed period of 230 ns ends at code 0 near 350 ns and one of 600 ns at code 63 near 450 ns, and both raise cal_range. At tt, ss and ff the calibration takes 14.4 to 21.4 us from reset release on the model, which leaves out the bias start-up.
 
 Layout
 ------

@@ -14,7 +14,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - The selector's on-resistance was missing from the period. A transmission gate of 0.6 to 1 kOhm holds back 4 Ron Cb²/Ctot a period, 19 ns per kOhm at the reference and 55 ns at 12 pF, so a model without it misses the 1 % agreement by 2 to 5 %.
      - serious
      - The period equation is a ladder of Cint, Ron, Cpin, Rs and Cs. The model takes Ron of each path at both thresholds from a block simulation at each corner.
-     - The model bench (model_reference and model_12p), whose selector DC sweep gives Ron of each path at both thresholds (367, 639 and 308 Ohm at the upper threshold at tt, ss and ff). The model agrees with the extracted transistors within @WORST@ at every corner (signoff sim model).
+     - The model bench (model_reference and model_12p), whose selector DC sweep gives Ron of each path at both thresholds (367, 639 and 308 Ohm at the upper threshold at tt, ss and ff). The model agrees with the extracted transistors within 0.61 % at the reference and 0.12 % at 12 pF at every corner (signoff sim model).
    * - The trim range was centred on an ideal 400 ns. With Cint and the comparator delay, code 32 gives 430 to 450 ns at typical and about 545 ns at 85 C with the cap_cmim at wcs, beyond what code 63 can pull back.
      - serious
      - Inom is set so that code 32 gives about 385 ns at typical, in the middle of the 260 to 540 ns capture range.

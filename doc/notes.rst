@@ -188,3 +188,13 @@ A held node above the window failed at ss
 -----------------------------------------
 
 The model bench's ramps that discharge the held node started from a rest 50 mV above the upper threshold. At ss, -20 C, 1.08 V those transients stopped at once with "Transient solution failed" (signoff sim of the model bench), while the DC sweeps from the same level converged with gmin stepping. Every ramp now rests below the window, moves through it within 100 ns, so that the comparator takes the discharge state, and rests 300 ns before the measured ramp.
+
+The model stopped at ss because Ron went negative
+-------------------------------------------------
+
+The model took Ron of the selected switch on a straight line through its values at the two thresholds, and extended that line outside the window. At ss, -20 C, 1.08 V (282 Ohm at 0.308 V, 639 Ohm at 0.491 V) the line falls below zero under 0.163 V, and the model starts with the node at 0 V, so the node ran away and osc never toggled (signoff sim of the model bench at ss ran until it was stopped). The model now holds every value that it interpolates in the node voltage at its value at the nearer threshold, and its period bench stops itself after 20 us of simulated time without the periods it needs. At tt and ff the periods moved by less than 0.05 ns.
+
+Model benches ran out of memory side by side
+--------------------------------------------
+
+Four model benches at -20, 0, 50 and 85 C at tt, each with its four decks, ran side by side while the three corners ran too. The kernel killed two of the node decks (about 2.7 GB each) and the runs at 0 and 85 C gave no figure. ngspice keeps every plot of a control loop, and after a reset it saved every vector again. The model bench's decks and benches/delay.sp now save only the vectors that they measure, after every reset as well, and free each plot once measured; the decks then held under 60 MB each. At tt and -20 C the transistor oscillator with the 12 pF sensor stopped with "Timestep too small" at 7.34 us ("trouble with node code5", a static driver input), so the model bench now writes the model's parameters before it reads the transistor periods.

@@ -98,7 +98,7 @@ def node_control(upper, lower):
     inner_lower, inner_upper = lower + 0.01, upper - 0.01
     control = [".control", "set num_threads=1", "save v(xdut.node) i(vnode)",
                "", "* Sweep the node towards each threshold from outside the window, every code",
-               "let code = 0", "while code < 64", "  alterparam code = $&code", "  reset",
+               "let code = 0", "while code < 64", "  alterparam code = $&code", "  reset", "  save v(xdut.node) i(vnode)",
                f"  dc vnode {below:.6f} {upper - 2e-3:.6f} 5m",
                f"  meas dc charge_lower find i(vnode) at={inner_lower:.6f}",
                f"  meas dc charge_upper find i(vnode) at={inner_upper:.6f}",
@@ -107,7 +107,7 @@ def node_control(upper, lower):
                f"  meas dc discharge_lower find i(vnode) at={inner_lower:.6f}",
                f"  meas dc discharge_upper find i(vnode) at={inner_upper:.6f}",
                '  echo "current $&code $charge $&discharge_lower $&discharge_upper"',
-               "  let code = code + 1", "end", "",
+               "  destroy all", "  let code = code + 1", "end", "",
                "* Ramp the node through the window at two slopes, each way, on each capacitor",
                "alterparam code = 32"]
     for selected in (0, 1):
@@ -118,11 +118,12 @@ def node_control(upper, lower):
                 start_volt, end_volt = (inner_lower, inner_upper) if direction == "charge" else (inner_upper, inner_lower)
                 control += [f"alterparam use_reference = {selected}", f"alterparam slope = {slope:g}",
                             f"alterparam hold = {below:.6f}", f"alterparam start = {first:.6f}",
-                            f"alterparam finish = {last:.6f}", "reset", f"tran 0.1n {stop:.4e} 0 0.1n",
+                            f"alterparam finish = {last:.6f}", "reset", "save v(xdut.node) i(vnode)",
+                            f"tran 0.1n {stop:.4e} 0 0.1n",
                             f"meas tran start when v(xdut.node)={start_volt:.6f} {edge}=1 td=500n",
                             f"meas tran end when v(xdut.node)={end_volt:.6f} {edge}=1 td=500n",
                             "meas tran charge integ i(vnode) from=$&start to=$&end",
-                            f'echo "ramp {selected} {direction} {slope:g} $&charge"']
+                            f'echo "ramp {selected} {direction} {slope:g} $&charge"', "destroy all"]
     return control + [".endc"]
 
 
@@ -138,8 +139,8 @@ def reversal_control(upper, lower):
             stop = 500e-9 + abs(last - first) / slope + 120e-9
             control += [f"alterparam slope = {slope:g}", f"alterparam hold = {lower - 0.05:.6f}",
                         f"alterparam start = {first:.6f}", f"alterparam finish = {last:.6f}", "reset",
-                        f"tran 0.1n {stop:.4e} 0 0.1n",
-                        f"wrdata reversal_{direction}_{slope / 1e6:g}.txt v(xdut.node) i(vnode)"]
+                        "save v(xdut.node) i(vnode)", f"tran 0.1n {stop:.4e} 0 0.1n",
+                        f"wrdata reversal_{direction}_{slope / 1e6:g}.txt v(xdut.node) i(vnode)", "destroy all"]
     return control + [".endc"]
 
 
@@ -343,20 +344,21 @@ def main():
         if not path.is_file():
             raise BenchError(f"no file {path}")
 
-    # Transistor periods and block parameters side by side
+    # Transistor periods and block parameters side by side. The parameters
+    # are written first, so that the records can use them even where the
+    # transistor oscillator fails.
     with ThreadPoolExecutor(2) as pool:
         oscillator_job = pool.submit(run_spice, write_deck(folder, "oscillator", flatten(ROOT / "model/oscillator.sp"),
                                                            [], header, netlist))
-        parameters_job = pool.submit(characterise, folder, header, netlist)
-        oscillator, parameters = oscillator_job.result(), parameters_job.result()
+        parameters = pool.submit(characterise, folder, header, netlist).result()
+        parameters_file = folder / "model_parameters.txt"
+        write_parameters(parameters_file, parameters)
+        print(f"model bench: parameters in {parameters_file}", flush=True)
+        oscillator = oscillator_job.result()
     periods = {int(selected): float(period)
                for selected, period in re.findall(rf"(?m)^oscillator (\d) ({NUMBER})", oscillator)}
     if set(periods) != {0, 1}:
         raise BenchError("the oscillator deck printed no period")
-
-    parameters_file = folder / "model_parameters.txt"
-    write_parameters(parameters_file, parameters)
-    print(f"model bench: parameters in {parameters_file}", flush=True)
 
     reference = model_period(folder, parameters_file, None)
     sensor = model_period(folder, parameters_file, 12)

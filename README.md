@@ -45,8 +45,8 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.5 / 2.39 MHz | signoff sim stability |
 | Reference period at code 32 against supply, 1.08 to 1.32 V | | 4.6 ns/V | 15.9 ns/V | 6.3 ns/V | signoff sim supply |
 | Comparator delay to chg, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.77 / 4.90 ns | 5.39 / 3.55 ns | 6.48 / 6.33 ns | signoff sim delay |
-| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | @MR_TT@ | @MR_SS@ | @MR_FF@ | signoff sim model |
-| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | @M12_TT@ | @M12_SS@ | @M12_FF@ | signoff sim model |
+| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.014 % (368.18 against 368.23 ns) | 0.601 % (369.70 against 367.49 ns) | 0.111 % (315.72 against 316.07 ns) | signoff sim model |
+| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.029 % (931.15 against 930.88 ns) | 0.115 % (845.33 against 844.36 ns) | 0.015 % (871.05 against 870.92 ns) | signoff sim model |
 | Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
 | Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
 | Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 177 to 216.5 mV over the three corners | | | block sign-off comparator |
@@ -112,7 +112,8 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 | `make logic` | the self-checking logic testbench around the real-number model and the reset test, in Icarus Verilog, printing checks, failures and unknown_outputs (under a minute) |
 | `make flow` | hardens pewcap_logic with the PDK's stock OpenROAD flow at the slow and fast corners and prints setup_slack_ns, hold_slack_ns and route_violations (about 3 minutes) |
 | `signoff sim signoff/pewcap.toml model` | the model bench: block simulations for the model's parameters, the model and the transistor oscillator at the reference and at 12 pF, at each corner (about 20 minutes) |
-| `make records` | the model's long records in doc/records: linearity over 101 points at each corner, the drift from -20 to 85 C and calibration across the capture range (needs the model bench's runs) |
+| `make model-runs` | the model bench at the three corners and at tt at -20 and 85 C, outside CI (about 40 minutes) |
+| `make records` | the model's long records in doc/records from those runs: linearity over 101 points at each corner, the drift from -20 to 85 C and calibration across the capture range |
 | `make datasheet-plots` | the datasheet's curves in doc/plots, from doc/records |
 | `make test` | builds the logic for d_cosim with Verilator, lints it, runs the unit tests, draws the layout, measures its rules and runs `signoff run` on each configuration in signoff/ |
 | `make crossings` | the shortest benches at the crossings of the ranges on the extracted core, outside CI |
@@ -121,7 +122,7 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 
 The test command is `make test`, and CI (.ci/run) calls it.
 
-You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. `make datasheet-plots` installs matplotlib from PyPI into a virtual environment under build/. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each end SIGNOFF PASS in their own configuration. The whole oscillator (signoff/pewcap.toml) ends SIGNOFF OPEN, because the items in signoff/pending are not met or not built yet, and CI prints that list.
+You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. `make datasheet-plots` installs matplotlib from PyPI into a virtual environment under build/. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each have their own configuration, and the whole oscillator with the model, the logic and the flow has signoff/pewcap.toml. signoff/pending lists what is not met, with its reason, and CI prints it. Its rows without a colon are results of runs outside CI.
 
 ## Status
 
