@@ -198,3 +198,8 @@ Model benches ran out of memory side by side
 --------------------------------------------
 
 Four model benches at -20, 0, 50 and 85 C at tt, each with its four decks, ran side by side while the three corners ran too. The kernel killed two of the node decks (about 2.7 GB each) and the runs at 0 and 85 C gave no figure. ngspice keeps every plot of a control loop, and after a reset it saved every vector again. The model bench's decks and benches/delay.sp now save only the vectors that they measure, after every reset as well, and free each plot once measured; the decks then held under 60 MB each. At tt and -20 C the transistor oscillator with the 12 pF sensor stopped with "Timestep too small" at 7.34 us ("trouble with node code5", a static driver input), so the model bench now writes the model's parameters before it reads the transistor periods.
+
+The calibration bench lost two mismatch samples after the logic grew
+--------------------------------------------------------------------
+
+With the calibration and the measurement logic together in the d_cosim model (pewcap_logic in place of pewcap_cal), the CI run of `signoff run signoff/pewcap.toml` lost two of the five mismatch samples of the calibration bench at tt on the extracted core. Sample 2 stopped with "Timestep too small" at 35.28 us ("trouble with node code5", a static driver input behind 1 kOhm), after it had printed cal_time_us 17.28, period_ns 399.77 and sensor_period_ns 1016.48. Sample 4 stopped at 8.08 us during the search, with no node named. Samples 1, 3 and 5 finished at 400.34, 399.41 and 399.64 ns, and the three corners finished too. The logic's outputs are the same as before during the search, so the cause is not traced. The same bench with the previous logic had carried all five samples in CI. The row calibrated_period_mismatch therefore fails CI until the bench carries every sample again.
