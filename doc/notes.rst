@@ -203,3 +203,8 @@ The calibration bench lost two mismatch samples after the logic grew
 --------------------------------------------------------------------
 
 With the calibration and the measurement logic together in the d_cosim model (pewcap_logic in place of pewcap_cal), the CI run of `signoff run signoff/pewcap.toml` lost two of the five mismatch samples of the calibration bench at tt on the extracted core. Sample 2 stopped with "Timestep too small" at 35.28 us ("trouble with node code5", a static driver input behind 1 kOhm), after it had printed cal_time_us 17.28, period_ns 399.77 and sensor_period_ns 1016.48. Sample 4 stopped at 8.08 us during the search, with no node named. Samples 1, 3 and 5 finished at 400.34, 399.41 and 399.64 ns, and the three corners finished too. The logic's outputs are the same as before during the search, so the cause is not traced. The same bench with the previous logic had carried all five samples in CI. The row calibrated_period_mismatch therefore fails CI until the bench carries every sample again.
+
+The selector fault stopped the model bench at ff
+------------------------------------------------
+
+In the same CI run the planted fault swapped_select made model_reference fail at tt and ss (the model read 77.8 % and 97.3 % off the transistors), but at ff the transistor oscillator's reference run ended before its sixth rising edge, so the bench printed no figure there and the fault did not count as caught. With part of the 12 pF sensor on the node the reference period is far longer than the 400 ns that the deck's stop time allowed for. The oscillator deck of the model bench now runs 8 us past its settling time on both capacitors, room for five periods of up to 1.5 us. Run by hand on the netlists of that fault run, the faulty ff reference then reads 670.16 ns, and the healthy tt deck still reads 368.233 and 930.881 ns. CI has not been run again with this change.

@@ -22,7 +22,10 @@ foreach selected 1 0
     let estimate = 1.1u
   end
   let settle = 2e-6 + 2 * estimate
-  let stop = settle + 6.5 * estimate
+
+  * Leave room for five periods of up to 1.5 us, so that a circuit whose
+  * period is far off still gives a figure
+  let stop = settle + 8e-6
   tran 0.5n $&stop 0 0.5n
 
   * Average five whole periods after the start
