@@ -11,13 +11,18 @@ Pewcap start-up calibration with its logic
 * unstable balance, which a noiseless transient never leaves.
 vdd vdd 0 pwl 0 0 1u {vdd}
 
-* Clock with 100 ps edges, and reset released at supply-good while the bias
-* still settles
-vclock clock 0 pulse 0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk}
+* The logic's clock, generated on the digital side. An analog clock source
+* through an input bridge put two breakpoints in every 10 ns period, and the
+* time step collapsed in two of five mismatch samples (doc/notes.rst).
+vclockcontrol clock_control 0 1
+aclock clock_control clock_d clock_source
+.model clock_source d_osc cntl_array=[0 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+
+* Reset released at supply-good while the bias still settles
 vreset reset 0 pwl 0 0 1u 0 1.0001u {vdd}
 
-* Logic inputs: clock, reset, the pad side of osc, and sense
-aclock [clock reset osc_pad] [clock_d reset_d osc_d] to_logic
+* Logic inputs: reset, the pad side of osc, and sense
+ainputs [reset osc_pad] [reset_d osc_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Raise sense 2.5 us after cal_done, once the reference period is measured

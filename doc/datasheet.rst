@@ -84,7 +84,7 @@ Operating conditions
      - 2 to 12 pF in series with 1 kOhm, 2 pF from the pin to ground
      -
    * - Count clock
-     - 100 MHz, 100 ps edges
+     - 100 MHz
      -
 
 Electrical characteristics
@@ -132,29 +132,29 @@ Electrical characteristics
    * - Reference period before calibration (spread)
      - code 32
      - reported
-     - 367.8 ns
-     - 367.2 ns
-     - 315.7 ns
+     - 367.6 ns
+     - 367.1 ns
+     - 315.5 ns
      - extracted with the logic, signoff sim calibration
    * - Reference period after calibration
      -
      - 392 to 408 ns
-     - 397.8 ns
-     - 397.8 ns
-     - 401.6 ns
+     - 402.4 ns
+     - 402.6 ns
+     - 401.5 ns
      - extracted with the logic, signoff sim calibration
    * - Reference period after calibration, 5 mismatch samples
      -
      - 392 to 408 ns
-     - 399.4 to 400.3 ns
+     - 399.2 to 400.1 ns
      -
      -
      - extracted with the logic, signoff sim calibration
    * - Code after calibration
      -
      -
-     - 25
-     - 25
+     - 24
+     - 24
      - 12
      - extracted with the logic, signoff sim calibration
    * - Calibration time from reset release
@@ -167,9 +167,9 @@ Electrical characteristics
    * - Sensor period after calibration
      - 12 pF
      -
-     - 1012.2 ns
-     - 919.7 ns
-     - 1126.9 ns
+     - 1024.8 ns
+     - 931.3 ns
+     - 1126.5 ns
      - extracted with the logic, signoff sim calibration
    * - Hysteresis window, 30 mismatch samples
      -
@@ -315,7 +315,7 @@ The hysteresis loop is the comparator's output against the node voltage, swept u
 
 .. image:: plots/hysteresis.png
 
-The calibration trace shows the trim code and the reference period during one start-up calibration at tt (model with the logic, make records, doc/records/calibration_trace.csv). The model already oscillates when reset is released, so the bias start-up is not in it. It ends at code 24 and 402.98 ns after 16.57 us. On the extracted transistors with the logic the same calibration ends at code 25 and 397.8 ns after 17.18 us (signoff sim calibration).
+The calibration trace shows the trim code and the reference period during one start-up calibration at tt (model with the logic, make records, doc/records/calibration_trace.csv). The model already oscillates when reset is released, so the bias start-up is not in it. It ends at code 24 and 402.98 ns after 16.57 us. On the extracted transistors with the logic the same calibration ends at code 24 and 402.4 ns after 17.18 us (signoff sim calibration).
 
 .. image:: plots/calibration.png
 

@@ -76,7 +76,7 @@ The schematic that met every transistor row at the three corners was read again 
    * - Calibration could count its first trial on a bias that was still settling: code 32 read 404.3 ns over the first microsecond at tt against 387.3 ns settled, and the synchroniser reset to 0, so an osc high at release gave a false first edge.
      - serious
      - The logic lets eight rising edges of osc pass after reset before its first trial, by count, and its synchroniser resets high. The calibration bench releases reset at supply-good (1.0 us) and ramps the bias with the supply.
-     - The calibration bench, which prints each of the eight warm-up periods, the first period's error against the settled one, and the period that the first trial counts. On the extracted core at tt (signoff sim): the first whole period after release reads 411.8 ns against 367.8 ns settled (12.0 % long), the sixth to eighth read 367.9 to 367.8 ns, within 0.05 % of the period that the first trial counts, and calibration ends at 397.8 ns (code 25) after 17.18 us; over five mismatch samples the first period is 11.6 to 12.6 % long and calibration ends at 399.4 to 400.3 ns. At ss and ff the first period is 8.3 % and 18.5 % long and the eighth is within 0.04 % of the settled one.
+     - The calibration bench, which prints each of the eight warm-up periods, the first period's error against the settled one, and the period that the first trial counts. On the extracted core at tt (signoff sim): the first whole period after release reads 411.6 ns against 367.6 ns settled (12.0 % long), the sixth to eighth read 367.8 to 367.7 ns, within 0.05 % of the period that the first trial counts, and calibration ends at 402.4 ns (code 24) after 17.18 us; over five mismatch samples the first period is 11.7 to 12.6 % long and calibration ends at 399.2 to 400.1 ns. At ss and ff the first period is 8.2 % and 18.5 % long and the eighth is within 0.02 % of the settled one.
    * - A dead oscillator hangs calibration, and a period beyond the capture range is reported as calibrated.
      - serious for the product
      - A time-out by count with an error output, and a range flag when the search ends at code 0 or 63 away from the target.

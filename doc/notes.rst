@@ -202,9 +202,11 @@ Four model benches at -20, 0, 50 and 85 C at tt, each with its four decks, ran s
 The calibration bench lost two mismatch samples after the logic grew
 --------------------------------------------------------------------
 
-With the calibration and the measurement logic together in the d_cosim model (pewcap_logic in place of pewcap_cal), the CI run of `signoff run signoff/pewcap.toml` lost two of the five mismatch samples of the calibration bench at tt on the extracted core. Sample 2 stopped with "Timestep too small" at 35.28 us ("trouble with node code5", a static driver input behind 1 kOhm), after it had printed cal_time_us 17.28, period_ns 399.77 and sensor_period_ns 1016.48. Sample 4 stopped at 8.08 us during the search, with no node named. Samples 1, 3 and 5 finished at 400.34, 399.41 and 399.64 ns, and the three corners finished too. The logic's outputs are the same as before during the search, so the cause is not traced. The same bench with the previous logic had carried all five samples in CI. The row calibrated_period_mismatch therefore fails CI until the bench carries every sample again.
+With the calibration and the measurement logic together in the d_cosim model (pewcap_logic in place of pewcap_cal), the CI run of `signoff run signoff/pewcap.toml` lost two of the five mismatch samples of the calibration bench at tt on the extracted core. Sample 2 stopped with "Timestep too small" at 35.28 us ("trouble with node code5", a static driver input behind 1 kOhm), after it had printed cal_time_us 17.28, period_ns 399.77 and sensor_period_ns 1016.48. Sample 4 stopped at 8.08 us during the search, with no node named. Samples 1, 3 and 5 finished at 400.34, 399.41 and 399.64 ns, and the three corners finished too. The logic's outputs are the same as before during the search, so the new logic did not change what the analog side saw; the failures moved with the time-step sequence.
+
+The sign-off decks of samples 2 and 4, run by hand in a copy, stopped the same way (sample 4 at 8.0779 us, "cause unrecorded"). Raising ngspice's iteration limit per time point to 100 (itl4) did not carry sample 4. The bench's clock was an analog pulse source with 100 ps edges fed to the logic through an input bridge, and each of its edges is a breakpoint where ngspice restarts at first order with a step a tenth of the distance to the next breakpoint: four forced restarts in every 10 ns period, 14,400 over the run. The clock is now a digital oscillator (d_osc at fclk) on the logic side, with no analog node. With it both failing samples finished (399.58 and 399.945 ns by hand), and each run took about 10 minutes instead of about 40. The bench then carried every run: at tt 402.40 ns at code 24, the five tt mismatch samples 399.2 to 400.1 ns at codes 20 to 27, ss 402.64 ns at code 24, ff 401.49 ns at code 12 (signoff sim of the calibration bench on the extracted core). The code at tt moved from 25 to 24. The two codes give 397.8 and 402.4 ns, 159.1 and 161.0 clock periods in four periods of osc, nearly equally far from 160, so a new phase of the clock against osc can tip the choice; both lie inside the limit.
 
 The selector fault stopped the model bench at ff
 ------------------------------------------------
 
-In the same CI run the planted fault swapped_select made model_reference fail at tt and ss (the model read 77.8 % and 97.3 % off the transistors), but at ff the transistor oscillator's reference run ended before its sixth rising edge, so the bench printed no figure there and the fault did not count as caught. With part of the 12 pF sensor on the node the reference period is far longer than the 400 ns that the deck's stop time allowed for. The oscillator deck of the model bench now runs 8 us past its settling time on both capacitors, room for five periods of up to 1.5 us. Run by hand on the netlists of that fault run, the faulty ff reference then reads 670.16 ns, and the healthy tt deck still reads 368.233 and 930.881 ns. CI has not been run again with this change.
+In the same CI run the planted fault swapped_select made model_reference fail at tt and ss (the model read 77.8 % and 97.3 % off the transistors), but at ff the transistor oscillator's reference run ended before its sixth rising edge, so the bench printed no figure there and the fault did not count as caught. With part of the 12 pF sensor on the node the reference period is far longer than the 400 ns that the deck's stop time allowed for. The oscillator deck of the model bench now runs 8 us past its settling time on both capacitors, room for five periods of up to 1.5 us. Run by hand on the netlists of that fault run, the faulty ff reference then reads 670.16 ns, and the healthy tt deck still reads 368.233 and 930.881 ns. The next CI run counted the fault as caught.

@@ -30,13 +30,13 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Nonlinearity at the hot-calibrated code 49 (own row) | at most 0.25 % of span | | 0.190 % | | signoff sim linearity, --at code=49 |
 | Least voltage across the charge source / discharge sink | | 542 / 277 mV | 377 / 290 mV | 713 / 278 mV | signoff sim linearity |
 | Start-up, supply at 90 % to the third rising edge | at most 5 us | 1.64 us | 1.70 us | 1.46 us | signoff sim startup |
-| Reference period at code 32 (spread) | reported, 260 to 540 ns | 367.8 ns | 367.2 ns | 315.7 ns | signoff sim calibration |
-| First whole period after reset release, against the settled period at code 32 | | 411.8 ns (12.0 % long) | 397.5 ns (8.3 %) | 374.1 ns (18.5 %) | signoff sim calibration |
-| Reference period after calibration | 392 to 408 ns | 397.8 ns | 397.8 ns | 401.6 ns | signoff sim calibration |
-| Code held after calibration | | 25 | 25 | 12 | signoff sim calibration |
+| Reference period at code 32 (spread) | reported, 260 to 540 ns | 367.6 ns | 367.1 ns | 315.5 ns | signoff sim calibration |
+| First whole period after reset release, against the settled period at code 32 | | 411.6 ns (12.0 % long) | 397.4 ns (8.2 %) | 373.9 ns (18.5 %) | signoff sim calibration |
+| Reference period after calibration | 392 to 408 ns | 402.4 ns | 402.6 ns | 401.5 ns | signoff sim calibration |
+| Code held after calibration | | 24 | 24 | 12 | signoff sim calibration |
 | Calibration time from reset release | at most 25 us | 17.18 us | 17.30 us | 16.47 us | signoff sim calibration |
-| Sensor period at 12 pF after calibration | | 1012.2 ns | 919.7 ns | 1126.9 ns | signoff sim calibration |
-| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 399.4 to 400.3 ns (codes 20 to 27) | | | signoff sim calibration |
+| Sensor period at 12 pF after calibration | | 1024.8 ns | 931.3 ns | 1126.5 ns | signoff sim calibration |
+| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 399.2 to 400.1 ns (codes 20 to 27) | | | signoff sim calibration |
 | Hysteresis window, 30 mismatch samples | 150 to 260 mV | 188.5 to 217 mV | 168.5 to 197 mV | 181 to 202.5 mV | signoff sim hysteresis |
 | Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 208.5 to 236.5 / 211 to 239 mV | | signoff sim hysteresis |
 | Tail source-drain voltage at the upper trip, 30 samples | | 270 to 284 mV | 87 to 99 mV | 477 to 490 mV | signoff sim hysteresis |
