@@ -356,4 +356,4 @@ The logic (pewcap_logic) is hardened by flow/run.sh on the PDK's stock OpenROAD 
 Open items
 ----------
 
-What is not met or not run is listed in signoff/pending, which CI prints. At the crossing ff, 85 C, 1.08 V with the cap_cmim at wcs the calibration bench stops with "Timestep too small" at 12.66 us on the extracted core, so that crossing has no calibration result from the bench as it stands.
+What is not met or not run is listed in signoff/pending, which CI prints.

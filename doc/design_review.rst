@@ -153,12 +153,12 @@ The shortest benches were run once at the crossings that the ranges allow, outsi
    * - Crossing
      - Result
    * - ss, -20 C, 1.08 V, cap_cmim at bcs
-     - Window 183.0 mV with 94 mV across the tail at the upper trip (hysteresis, no mismatch). Reference 313.8 ns at code 32 and 86.7 uW (power). Untrimmed 306.0 ns, code 10, 403.04 ns after 16.26 us, sensor 1132.5 ns at 12 pF (calibration).
+     - Window 183.0 mV with 94 mV across the tail at the upper trip (hysteresis, no mismatch). Reference 313.8 ns at code 32 and 86.7 uW (power). Untrimmed 306.0 ns, code 10, 402.88 ns after 16.26 us, sensor 1132.4 ns at 12 pF (calibration, with the clock generated on the digital side).
    * - ff, 85 C, 1.08 V, cap_cmim at wcs
-     - Window 190.5 mV (hysteresis). Reference 383.6 ns at code 32 and 93.1 uW (power). The calibration bench with its 1 ns step stopped with "Timestep too small" at 12.66 us, so this crossing has no calibration result from the bench as it stands; it is listed in signoff/pending. The same bench with a 2 ns step and a 1e12 Ohm shunt on every node, an earlier cut of it on the same extracted core, finished: untrimmed 377.9 ns, code 27, 399.45 ns after 17.52 us, sensor 923.7 ns at 12 pF.
+     - Window 190.5 mV (hysteresis). Reference 383.6 ns at code 32 and 93.1 uW (power). Untrimmed 377.6 ns, code 27, 399.18 ns after 17.52 us, sensor 923.6 ns at 12 pF (calibration). With the analog clock source the bench had stopped here with "Timestep too small" at 12.66 us (doc/notes.rst); with the clock generated on the digital side it finishes.
    * - ff, 85 C, 1.08 V, cap_cmim at wcs, code 63
      - Monotonic, span 427.2 ns, least headroom 447 mV for the charge source and 277 mV for the discharge sink, nonlinearity 0.187 % of span (linearity). This case missed the limit twice before the core was drawn, both on the schematic: 0.253 % with the first comparator, and 0.254 % with the re-centred comparator (a run that was labelled extracted but took the schematic, see doc/notes.rst). On the extracted core it meets the limit. Calibration does not hold code 63 at this corner in any run so far.
    * - ss, 85 C, 1.08 V, cap_cmim at wcs
-     - Untrimmed 444.5 ns, code 42, 400.51 ns after 17.94 us, sensor 924.2 ns at 12 pF (calibration). This run sets the code of the nonlinearity_hot_code row, which holds code 49, above what calibration chose here in every run (47 on the first schematic).
+     - Untrimmed 444.5 ns, code 42, 400.44 ns after 17.95 us, sensor 924.3 ns at 12 pF (calibration). This run sets the code of the nonlinearity_hot_code row, which holds code 49, above what calibration chose here in every run (47 on the first schematic).
 
 The residual of the line fit has the same shape at every corner and code. On the schematic it read about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF, and its size barely changed with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current. On the extracted core at code 32 it reads -0.70, +0.53 (7 pF) and -0.66 ns at tt and -1.35, +0.48 (6 pF) and -0.66 ns at ff (signoff sim linearity), and at the code-63 crossing -0.80, +0.56 (5 pF) and -0.65 ns. At ff the 2 pF point stands out: the step from 2 to 3 pF is 60.45 ns against 59.11 ns for the next, where tt reads 63.77 and 63.69 ns. That point sets the ff figure of 0.229 %, and its cause is not traced yet.

@@ -177,7 +177,7 @@ Hand runs on the extracted core took the schematic
 Time step collapsed in the calibration
 --------------------------------------
 
-With the drawn core extracted, the calibration bench stopped with "Timestep too small" at ff, 1.32 V, 85 C at 18.63 us, while the reference period was counted after cal_done (signoff sim of the calibration bench). On the schematic core it had stopped at ss, 1.08 V, -20 C with the cap_cmim at bcs at 4.91 us, at the first trial's code change, and on the extracted core at that crossing at 18.63 us. ngspice named no node. Lower-order Gear (maxord=2) stopped at the same time at ff. A shunt of 1e12 Ohm on every node (rshunt) carried the ff run to the end but not the ss crossing, and in a full signoff sim it stopped the tt run at 8.86 us and one tt mismatch sample at 4.39 us ("trouble with node code4", a driver input behind 1 kOhm), so it only moved the failures. A maximum step of 1 ns carried both failing runs to the end, with and without the shunt (the failing decks run by hand in a copy): 401.62 ns at code 12 at ff. The calibration bench now holds its maximum step at 1 ns, still under the logic's 2.5 ns output delay, at about twice the run time. The 1 ns step did not carry every run: at the crossing ff, 85 C, 1.08 V with the cap_cmim at wcs the bench still stops at 12.66 us (`tools/run_bench.sh --extracted calibration ff 1.08 85 wcs`), where the 2 ns step with the shunt had finished. The cause is not found; that crossing stays in signoff/pending.
+With the drawn core extracted, the calibration bench stopped with "Timestep too small" at ff, 1.32 V, 85 C at 18.63 us, while the reference period was counted after cal_done (signoff sim of the calibration bench). On the schematic core it had stopped at ss, 1.08 V, -20 C with the cap_cmim at bcs at 4.91 us, at the first trial's code change, and on the extracted core at that crossing at 18.63 us. ngspice named no node. Lower-order Gear (maxord=2) stopped at the same time at ff. A shunt of 1e12 Ohm on every node (rshunt) carried the ff run to the end but not the ss crossing, and in a full signoff sim it stopped the tt run at 8.86 us and one tt mismatch sample at 4.39 us ("trouble with node code4", a driver input behind 1 kOhm), so it only moved the failures. A maximum step of 1 ns carried both failing runs to the end, with and without the shunt (the failing decks run by hand in a copy): 401.62 ns at code 12 at ff. The calibration bench now holds its maximum step at 1 ns, still under the logic's 2.5 ns output delay, at about twice the run time. The 1 ns step did not carry every run: at the crossing ff, 85 C, 1.08 V with the cap_cmim at wcs the bench still stops at 12.66 us (`tools/run_bench.sh --extracted calibration ff 1.08 85 wcs`), where the 2 ns step with the shunt had finished. The cause was not found then; the crossing finished once the bench's clock moved to the digital side ("The calibration bench lost two mismatch samples after the logic grew").
 
 The first model missed the reference period by 1.8 %
 -----------------------------------------------------
@@ -204,7 +204,7 @@ The calibration bench lost two mismatch samples after the logic grew
 
 With the calibration and the measurement logic together in the d_cosim model (pewcap_logic in place of pewcap_cal), the CI run of `signoff run signoff/pewcap.toml` lost two of the five mismatch samples of the calibration bench at tt on the extracted core. Sample 2 stopped with "Timestep too small" at 35.28 us ("trouble with node code5", a static driver input behind 1 kOhm), after it had printed cal_time_us 17.28, period_ns 399.77 and sensor_period_ns 1016.48. Sample 4 stopped at 8.08 us during the search, with no node named. Samples 1, 3 and 5 finished at 400.34, 399.41 and 399.64 ns, and the three corners finished too. The logic's outputs are the same as before during the search, so the new logic did not change what the analog side saw; the failures moved with the time-step sequence.
 
-The sign-off decks of samples 2 and 4, run by hand in a copy, stopped the same way (sample 4 at 8.0779 us, "cause unrecorded"). Raising ngspice's iteration limit per time point to 100 (itl4) did not carry sample 4. The bench's clock was an analog pulse source with 100 ps edges fed to the logic through an input bridge, and each of its edges is a breakpoint where ngspice restarts at first order with a step a tenth of the distance to the next breakpoint: four forced restarts in every 10 ns period, 14,400 over the run. The clock is now a digital oscillator (d_osc at fclk) on the logic side, with no analog node. With it both failing samples finished (399.58 and 399.945 ns by hand), and each run took about 10 minutes instead of about 40. The bench then carried every run: at tt 402.40 ns at code 24, the five tt mismatch samples 399.2 to 400.1 ns at codes 20 to 27, ss 402.64 ns at code 24, ff 401.49 ns at code 12 (signoff sim of the calibration bench on the extracted core). The code at tt moved from 25 to 24. The two codes give 397.8 and 402.4 ns, 159.1 and 161.0 clock periods in four periods of osc, nearly equally far from 160, so a new phase of the clock against osc can tip the choice; both lie inside the limit.
+The sign-off decks of samples 2 and 4, run by hand in a copy, stopped the same way (sample 4 at 8.0779 us, "cause unrecorded"). Raising ngspice's iteration limit per time point to 100 (itl4) did not carry sample 4. The bench's clock was an analog pulse source with 100 ps edges fed to the logic through an input bridge, and each of its edges is a breakpoint where ngspice restarts at first order with a step a tenth of the distance to the next breakpoint: four forced restarts in every 10 ns period, 14,400 over the run. The clock is now a digital oscillator (d_osc at fclk) on the logic side, with no analog node. With it both failing samples finished (399.58 and 399.945 ns by hand), and each run took about 10 minutes instead of about 40. The bench then carried every run: at tt 402.40 ns at code 24, the five tt mismatch samples 399.2 to 400.1 ns at codes 20 to 27, ss 402.64 ns at code 24, ff 401.49 ns at code 12 (signoff sim of the calibration bench on the extracted core). The crossing at ff, 85 C, 1.08 V with the cap_cmim at wcs, where the bench had stopped at 12.66 us with the analog clock, now finishes too: code 27, 399.18 ns (`tools/run_bench.sh --extracted calibration ff 1.08 85 wcs`). The code at tt moved from 25 to 24. The two codes give 397.8 and 402.4 ns, 159.1 and 161.0 clock periods in four periods of osc, nearly equally far from 160, so a new phase of the clock against osc can tip the choice; both lie inside the limit.
 
 The selector fault stopped the model bench at ff
 ------------------------------------------------
