@@ -206,6 +206,11 @@ With the calibration and the measurement logic together in the d_cosim model (pe
 
 The sign-off decks of samples 2 and 4, run by hand in a copy, stopped the same way (sample 4 at 8.0779 us, "cause unrecorded"). Raising ngspice's iteration limit per time point to 100 (itl4) did not carry sample 4. The bench's clock was an analog pulse source with 100 ps edges fed to the logic through an input bridge, and each of its edges is a breakpoint where ngspice restarts at first order with a step a tenth of the distance to the next breakpoint: four forced restarts in every 10 ns period, 14,400 over the run. The clock is now a digital oscillator (d_osc at fclk) on the logic side, with no analog node. With it both failing samples finished (399.58 and 399.945 ns by hand), and each run took about 10 minutes instead of about 40. The bench then carried every run: at tt 402.40 ns at code 24, the five tt mismatch samples 399.2 to 400.1 ns at codes 20 to 27, ss 402.64 ns at code 24, ff 401.49 ns at code 12 (signoff sim of the calibration bench on the extracted core). The crossing at ff, 85 C, 1.08 V with the cap_cmim at wcs, where the bench had stopped at 12.66 us with the analog clock, now finishes too: code 27, 399.18 ns (`tools/run_bench.sh --extracted calibration ff 1.08 85 wcs`). The code at tt moved from 25 to 24. The two codes give 397.8 and 402.4 ns, 159.1 and 161.0 clock periods in four periods of osc, nearly equally far from 160, so a new phase of the clock against osc can tip the choice; both lie inside the limit.
 
+The transistor oscillator stopped at 12 pF and -20 C
+----------------------------------------------------
+
+The model bench at tt and -20 C stops in its transistor oscillator with the 12 pF sensor (see "Model benches ran out of memory side by side" above). Its oscillator deck, written by the model bench's own generator with the tt models at -20 C and the extracted netlist of a sign-off calibration run, stopped by hand the same way: "Timestep too small" at 7.3436 us, "trouble with node code5", with the reference run before it (338.096 ns) and with the 12 pF run alone. The driver inputs hold static levels in this deck and it has no logic, so the digital clock of the calibration bench does not bear on it. Three changed copies of the 12 pF run each finished: 10 fF on each driver input 851.765 ns, a 1e12 Ohm shunt on every node 851.613 ns, and a 0.4 ns maximum step 851.839 ns (code 32, extracted core, outside CI). Each of them changes the time-step sequence, and none is shown to remove a cause; the shunt only moved the calibration bench's failures before. The model bench's deck is unchanged, so the drift record still has no transistor check at 12 pF and -20 C, and the row stays in signoff/pending.
+
 The selector fault stopped the model bench at ff
 ------------------------------------------------
 

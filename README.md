@@ -104,7 +104,7 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 
 | Command | What it does |
 |---|---|
-| `make run` | whole circuit at typical on the schematic: calibration, then a 12 pF sensor, printing untrimmed_ns, cal_time_us, period_ns and sensor_period_ns (about 8 minutes) |
+| `make run` | whole circuit at typical on the schematic: calibration, then a 12 pF sensor, printing untrimmed_ns, cal_time_us, period_ns and sensor_period_ns (about 3 minutes) |
 | `make layout` | draws the comparator, buffer, steering switches and mirrors with layout/pewcap_layout.py into build/layout |
 | `make rules` | measures the latch-up tie distance and the wide-metal spacing on each drawn block |
 | `make plots` | writes the layout pictures in doc/plots |
