@@ -21,7 +21,7 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges, one of which did not finish, are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
+Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
