@@ -107,12 +107,13 @@ crossings: $(COSIM) extracted
 	tools/run_bench.sh --extracted calibration ss 1.08 85 wcs wcs
 	tools/run_bench.sh --extracted linearity ff 1.08 85 wcs typ code=63
 
-# Judge every configuration; only SIGNOFF PASS on the last line is signed off
+# Judge every configuration side by side; only SIGNOFF PASS on the last line
+# of each log is signed off
 signoff: $(COSIM) $(LAYOUTS)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	tools/signoff_all.sh $(CONFIGS)
 
 test: lint cosim unit layout rules signoff
 

@@ -1,4 +1,4 @@
-Pewcap comparator window from a DC sweep
+Pewcap comparator window from DC sweeps
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -17,9 +17,6 @@ vthreshold threshold 0 {vthr}
 rthreshold threshold vthr 10k
 cthreshold vthr 0 1p
 
-* Sweep source on the sensing node
-vnode node 0 0.4
-
 * Comparator biased by the real mirrors, loaded by the real buffer
 xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
 xdut vdd 0 node vthr icomp trip comparator
@@ -30,24 +27,87 @@ vsource isrc 0 0.57
 vsink isnk 0 0.4
 vpark ipark 0 0.65
 
+* Drive the node along a path of four straight legs
+* One DC sweep of the step count walks the node from its start through the
+* legs, so a sweep can begin below the window, where the latch state is
+* unique, and still take fine steps only across the trips. The control
+* section sets each leg's step and count through these sources.
+vstep step 0 0
+vstart start 0 0.2
+vstep1 step1 0 0
+vstep2 step2 0 0
+vstep3 step3 0 0
+vstep4 step4 0 0
+vcount1 count1 0 0
+vcount2 count2 0 0
+vcount3 count3 0 0
+vcount4 count4 0 0
+bnode node 0 v = v(start)
++ + v(step1) * min(max(v(step), 0), v(count1))
++ + v(step2) * min(max(v(step) - v(count1), 0), v(count2))
++ + v(step3) * min(max(v(step) - v(count1) - v(count2), 0), v(count3))
++ + v(step4) * min(max(v(step) - v(count1) - v(count2) - v(count3), 0), v(count4))
+
+* Start every sweep in the state of a node far below the window
+.nodeset v(xdut.left)={0.8*vdd} v(xdut.right)=0 v(xdut.mirror)=0.06 v(xdut.stage)={vdd} v(trip)=0
+
+* Copy of the tail for its saturation voltage
+* Its gate and source are the tail's, and its drain follows the tail node, so it
+* carries the tail's current and reads the tail's Vdsat from the model. The
+* extracted tail is split into 120 renumbered fingers that a bench cannot name.
+xtail_copy tail_copy icomp vdd vdd sg13_lv_pmos w=600u l=1u ng=120 as=115.5p ad=114p ps=656.2u pd=645.6u
+etail_copy tail_copy 0 xdut.tail 0 1
+
 .control
 set num_threads=1
-let half = 0
+save v(vdd) v(node) v(trip) v(xdut.tail) @n.xtail_copy.nsg13_lv_pmos[vdss]
+set bottom = 0.2
+set top = 0.7
+set coarse = 5m
+set fine = 0.25m
+set reach = 6m
+set approach = 10
 
-* Sweep up, then down
-dc vnode 0.2 0.7 0.5m
+* Find both trips within a coarse step: up to the top and back down
+alter vstart dc = $bottom
+alter vstep1 dc = $coarse
+alter vcount1 dc = 100
+alter vstep2 dc = -$coarse
+alter vcount2 dc = 100
+dc vstep 0 200 1
 let half = v(vdd)[0] / 2
-meas dc upper when v(trip)=$&half rise=1
-let tail_drop = v(vdd) - v(xdut.tail)
-meas dc tail_vsd find tail_drop when v(trip)=$&half rise=1
-dc vnode 0.7 0.2 -0.5m
-meas dc lower when v(trip)=$&half fall=1
+set half = "$&half"
+meas dc upper_coarse find v(node) when v(trip)=$half rise=1
+meas dc lower_coarse find v(node) when v(trip)=$half fall=1
 
-* The upward results stay in the first sweep's plot
-let window_mv = (dc1.upper - lower) * 1000
-let upper_mv = dc1.upper * 1000
+* Rise to below the upper trip and cross it in fine steps, then fall to above
+* the lower trip and cross it in fine steps
+let fine_count = 2 * $reach / $fine
+let step1 = (upper_coarse - $reach - $bottom) / $approach
+let step3 = (lower_coarse - upper_coarse) / $approach
+let last = 2 * ($approach + fine_count)
+alter vstep1 dc = $&step1
+alter vcount1 dc = $approach
+alter vstep2 dc = $fine
+alter vcount2 dc = $&fine_count
+alter vstep3 dc = $&step3
+alter vcount3 dc = $approach
+alter vstep4 dc = -$fine
+alter vcount4 dc = $&fine_count
+dc vstep 0 $&last 1
+meas dc upper find v(node) when v(trip)=$half rise=1
+meas dc lower find v(node) when v(trip)=$half fall=1
+let tail_drop = v(vdd) - v(xdut.tail)
+meas dc tail_vsd find tail_drop when v(trip)=$half rise=1
+meas dc tail_vdsat find @n.xtail_copy.nsg13_lv_pmos[vdss] when v(trip)=$half rise=1
+
+* Report the window and the tail's headroom at the upper trip
+let window_mv = (upper - lower) * 1000
+let upper_mv = upper * 1000
 let lower_mv = lower * 1000
-let tail_vsd_mv = dc1.tail_vsd * 1000
-print window_mv upper_mv lower_mv tail_vsd_mv
+let tail_vsd_mv = tail_vsd * 1000
+let tail_vdsat_mv = tail_vdsat * 1000
+let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv
+print window_mv upper_mv lower_mv tail_vsd_mv tail_vdsat_mv tail_margin_mv
 .endc
 .end

@@ -6,7 +6,6 @@ Pewcap trim steps of the mirrors
 .param vdd=1.2 ibias=5u
 .include $ROOT/cells/mirrors.spice
 .include $ROOT/benches/drivers.spice
-.include $ROOT/benches/static_code.spice
 .option method=gear reltol=1e-4 trtol=1
 
 vdd vdd 0 {vdd}
@@ -19,25 +18,33 @@ vsource isrc 0 0.57
 vsink isnk 0 0.4
 vpark ipark 0 0.65
 
+* Drive the six code bits from one swept code
+* A DC sweep of vcode visits the 64 codes in order, each point starting from
+* the last one's solution. The half code keeps floor() away from its steps.
+vcode code 0 0
+bcode5 code5_source 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bcode4 code4_source 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bcode3 code3_source 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bcode2 code2_source 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bcode1 code1_source 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bcode0 code0_source 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+vselect select_source 0 {vdd}
+
 * Load icomp with a copy of the comparator's bias diode
 xcomparator_bias icomp icomp vdd vdd sg13_lv_pmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 .control
 set num_threads=1
 save i(vsource) i(vsink)
-let source = vector(64)
-let sink = vector(64)
 
 * Step through every code
+dc vcode 0 63 1
+let source = abs(i(vsource))
+let sink = abs(i(vsink))
 let index = 0
 while index < 64
-  alterparam code = $&index
-  reset
-  op
-  let source_now = abs(i(vsource))
-  let sink_now = abs(i(vsink))
-  let source[index] = source_now
-  let sink[index] = sink_now
+  let source_now = source[index]
+  let sink_now = sink[index]
   echo "code $&index: isrc $&source_now A, isnk $&sink_now A"
   let index = index + 1
 end
