@@ -40,12 +40,13 @@ xload vdd 0 trip chg chg_b osc buffer
 set num_threads=1
 
 * Find the window and the mean current
-* Scalars travel between plots as variables.
-dc vnode 0.2 0.7 0.5m
+* Scalars travel between plots as variables. A 2 mV step puts the window
+* within 1 %, finer than this estimate needs.
+dc vnode 0.2 0.7 2m
 let half = v(vdd)[0] / 2
 meas dc upper when v(trip)=$&half rise=1
 set upper = "$&upper"
-dc vnode 0.7 0.2 -0.5m
+dc vnode 0.7 0.2 -2m
 let half = v(vdd)[0] / 2
 meas dc lower when v(trip)=$&half fall=1
 set lower = "$&lower"

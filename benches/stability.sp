@@ -40,13 +40,13 @@ set num_threads=1
 save v(sense) v(sense_fb) i(vprobe)
 
 * Inject voltage
-ac dec 40 10 10g
+ac dec 20 10 1g
 let voltage_ratio = -v(sense) / v(sense_fb)
 
 * Inject current
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 10 10g
+ac dec 20 10 1g
 let current_ratio = i(vprobe) / (1 - i(vprobe))
 
 * Combine both into the loop gain
