@@ -21,13 +21,10 @@ aclock clock_control clock_d clock_source
 * Reset released at supply-good while the bias still settles
 vreset reset 0 pwl 0 0 1u 0 1.0001u {vdd}
 
-* Logic inputs: reset, the pad side of osc, and sense
-ainputs [reset osc_pad] [reset_d osc_d] to_logic
+* Logic inputs: reset, the pad side of osc, and sense, held low
+vsense sense 0 0
+ainputs [reset osc_pad sense] [reset_d osc_d sense_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-
-* Raise sense 2.5 us after cal_done, once the reference period is measured
-asense done_d sense_d sense_delay
-.model sense_delay d_buffer rise_delay=2.5u fall_delay=10p
 
 * Hold the logic's outputs 2.5 ns, longer than the 1 ns maximum step. An output
 * change then never lies more than the delay behind the end of a step, so
@@ -40,12 +37,29 @@ alogic [clock_d reset_d osc_d sense_d] [done_d select_d code5_d code4_d code3_d 
 adrive [select_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] [select_source code5_source code4_source code3_source code2_source code1_source code0_source done] to_drivers
 .model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
+* Edge levels for the stop conditions
+vhalf half 0 {vdd/2}
+vlow low 0 {vdd/5}
+
 .control
 set num_threads=1
-save v(osc) v(vdd) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
-* A 1 ns maximum step: with 2 ns the time step collapsed at the logic's edges
-* on the extracted core
+save v(osc) v(vdd) v(half) v(low) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
+
+* Run to cal_done, then on to the fourth rising edge of osc after it, which
+* closes the calibrated period. A 1 ns maximum step: with 2 ns the time step
+* collapsed at the logic's edges on the extracted core.
+stop when v(done) > v(half)
 tran 1n 36u 0 1n
+let edge = 0
+while edge < 4
+  delete all
+  stop when v(osc) < v(low)
+  resume
+  delete all
+  stop when v(osc) > v(half)
+  resume
+  let edge = edge + 1
+end
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * Reference period at the reset code while the bias settles. The logic waits
@@ -78,16 +92,10 @@ meas tran held_first when v(osc)=$&half rise=2 td=$&done_at
 meas tran held_last when v(osc)=$&half rise=4 td=$&done_at
 let period_ns = (held_last - held_first) / 2 * 1e9
 
-* Sensor period once sense selects it
-let sensed_at = done_at + 2.5e-6
-meas tran sensor_first when v(osc)=$&half rise=3 td=$&sensed_at
-meas tran sensor_last when v(osc)=$&half rise=5 td=$&sensed_at
-let sensor_period_ns = (sensor_last - sensor_first) / 2 * 1e9
-
 * Held code, read at the analog pins
 let end = length(v(vdd)) - 1
 let code = (v(trim5)[end] gt half) * 32 + (v(trim4)[end] gt half) * 16 + (v(trim3)[end] gt half) * 8
 let code = code + (v(trim2)[end] gt half) * 4 + (v(trim1)[end] gt half) * 2 + (v(trim0)[end] gt half)
-print first_period_ns first_period_error_pct untrimmed_ns cal_time_us period_ns sensor_period_ns code
+print first_period_ns first_period_error_pct untrimmed_ns cal_time_us period_ns code
 .endc
 .end
