@@ -40,8 +40,8 @@ xload vdd 0 trip chg chg_b osc buffer
 set num_threads=1
 
 * Find the window and the mean current
-* Scalars travel between plots as variables. A 2 mV step puts the window
-* within 1 %, finer than this estimate needs.
+* Scalars travel between plots as variables. A 2 mV step finds the window
+* within 1 %, which is enough for this estimate.
 dc vnode 0.2 0.7 2m
 let half = v(vdd)[0] / 2
 meas dc upper when v(trip)=$&half rise=1
