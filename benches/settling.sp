@@ -40,7 +40,7 @@ xload vdd 0 trip chg chg_b osc buffer
 
 .control
 set num_threads=1
-save i(vsink)
+save i(vsink) v(xmirrors.pref) v(xmirrors.vbpd) v(xmirrors.vbn) v(xmirrors.nsink_g) v(icomp)
 tran 1n 11u 0 2n
 let sink = -i(vsink)
 
@@ -76,6 +76,21 @@ let step_late_overshoot_pct = (step_late_peak / stepped - 1) * 100
 let step_late_undershoot_pct = (1 - step_late_dip / stepped) * 100
 let step_na = (stepped - powered) * 1e9
 let isnk_code32_ua = stepped * 1e6
+* Time constant of each bias line after the ramp, from its distance to the
+* final value at 2 and 3 us
+foreach line xmirrors.pref xmirrors.vbpd xmirrors.vbn xmirrors.nsink_g icomp
+  meas tran final avg v($line) from=5.49u to=5.99u
+  meas tran early find v($line) at=2u
+  meas tran late find v($line) at=3u
+  let early_uv = (early - final) * 1e6
+  let late_uv = (late - final) * 1e6
+  if abs(late_uv) > 1 and early_uv / late_uv > 1
+    let tau_us = 1 / ln(early_uv / late_uv)
+    echo "bias line $line: $&early_uv uV at 2 us, $&late_uv uV at 3 us, time constant $&tau_us us"
+  else
+    echo "bias line $line: $&early_uv uV at 2 us, $&late_uv uV at 3 us, within 1 uV by 3 us"
+  end
+end
 print ramp_settle_us ramp_overshoot_pct ramp_undershoot_pct
 print step_settle_ns step_overshoot_pct step_late_overshoot_pct step_late_undershoot_pct step_na isnk_code32_ua
 .endc
