@@ -9,55 +9,67 @@ Pewcap period against sensor capacitance
 .param use_reference=0
 .option method=gear reltol=1e-4 trtol=1
 
-* Power up over 1 us. The operating point at full supply is the oscillator's
-* unstable balance, which a noiseless transient never leaves.
+* Power up over 1 us and let the bias settle on 12 pF. The operating point
+* at full supply is the oscillator's unstable balance, which a noiseless
+* transient never leaves. The bias settles slowest at tt, with a time constant
+* of 0.33 us, and is within 0.01 % about 4.6 us after the ramp starts
+* (benches/settling.sp on the extracted mirrors), so the first step waits 5 us.
 vdd vdd 0 pwl 0 0 1u {vdd}
+.param settle=5u
+.include $ROOT/benches/plate_steps.spice
 
 .control
 set num_threads=1
-save v(osc) v(vdd) v(xdut.isrc) v(xdut.isnk)
+save v(osc) v(vdd) v(xdut.isrc) v(xdut.isnk) v(closed0) v(closed1) v(closed2) v(closed3) v(closed4) v(closed5)
++ v(closed6) v(closed7) v(closed8) v(closed9) v(closed10) v(closed11)
+
+* Step from 12 to 2 pF, four periods a point, and stop after the last
+stop when v(closed11) < 0.5
+tran 0.5n 45u 0 0.5n
+meas tran last_step when v(closed11)=0.5 fall=1
+
+* Drop two periods after each step, then read two. Each search starts 10 ns
+* after the edge before it, because a search that starts on an edge can return
+* that edge.
+meas tran supply avg v(vdd) from=2u to=4u
+let half = supply / 2
+let low = supply / 4
 echo "# capacitance period" > periods.txt
-let worst_source = 1
-let worst_sink = 1
-let index = 0
-
-* Sweep 2 to 12 pF in 1 pF steps, rising
-while index < 11
-  let capacitance = 2e-12 + index * 1e-12
-  alterparam csensor = $&capacitance
-  reset
-
-  * Let the oscillator start, then run four more periods of the estimated 80 ns/pF
-  let estimate = 80e-9 * (capacitance / 1e-12 + 2.3)
-  let settle = 2e-6 + 2 * estimate
-  let stop = settle + 4.5 * estimate
-  let step = 0.5e-9
-  tran $&step $&stop 0 $&step
-
-  * Average three whole periods after the start
-  let half = v(vdd)[length(v(vdd)) - 1] / 2
-  meas tran first when v(osc)=$&half rise=1 td=$&settle
-  meas tran last when v(osc)=$&half rise=4 td=$&settle
-  let period = (last - first) / 3
+let worst_change = 0
+foreach index 0 1 2 3 4 5 6 7 8 9 10
+  let capacitance = 12e-12 - $index * 1e-12
+  meas tran step_at when v(closed$index)=0.5 fall=1
+  let edge = step_at
+  foreach count 1 2 3 4
+    let after_rise = edge + 10e-9
+    meas tran low_at when v(osc)=$&low cross=1 td=$&after_rise
+    let after_fall = low_at + 10e-9
+    meas tran edge when v(osc)=$&half cross=1 td=$&after_fall
+    let rise$count = edge
+  end
+  let second = rise2
+  let third = rise3
+  let fourth = rise4
+  if $index = 0
+    let first_read = second
+  end
+  let period = (fourth - second) / 2
+  let change_pct = ((fourth - third) - (third - second)) / period * 100
+  if abs(change_pct) > abs(worst_change)
+    let worst_change = change_pct
+  end
   echo "$&capacitance $&period" >> periods.txt
-  echo "point $&index: $&capacitance F, $&period s"
-
-  * Keep the least headroom of each current source
-  let source_drop = v(vdd) - v(xdut.isrc)
-  let sink_drop = v(xdut.isnk)
-  meas tran source_low min source_drop from=$&first to=$&last
-  meas tran sink_low min sink_drop from=$&first to=$&last
-  if source_low < worst_source
-    let worst_source = source_low
-  end
-  if sink_low < worst_sink
-    let worst_sink = sink_low
-  end
-  let index = index + 1
+  echo "point $index: $&capacitance F, $&period s, the second read period $&change_pct % off the first"
 end
 
-let source_headroom_mv = worst_source * 1000
-let sink_headroom_mv = worst_sink * 1000
-print source_headroom_mv sink_headroom_mv
+* Headroom of each current source while the points were read
+let source_drop = v(vdd) - v(xdut.isrc)
+let sink_drop = v(xdut.isnk)
+meas tran source_low min source_drop from=$&first_read to=$&last_step
+meas tran sink_low min sink_drop from=$&first_read to=$&last_step
+let source_headroom_mv = source_low * 1000
+let sink_headroom_mv = sink_low * 1000
+let settle_change_pct = abs(worst_change)
+print source_headroom_mv sink_headroom_mv settle_change_pct
 .endc
 .end
