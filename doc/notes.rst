@@ -215,3 +215,24 @@ The selector fault stopped the model bench at ff
 ------------------------------------------------
 
 In the same CI run the planted fault swapped_select made model_reference fail at tt and ss (the model read 77.8 % and 97.3 % off the transistors), but at ff the transistor oscillator's reference run ended before its sixth rising edge, so the bench printed no figure there and the fault did not count as caught. With part of the 12 pF sensor on the node the reference period is far longer than the 400 ns that the deck's stop time allowed for. The oscillator deck of the model bench now runs 8 us past its settling time on both capacitors, room for five periods of up to 1.5 us. Run by hand on the netlists of that fault run, the faulty ff reference then reads 670.16 ns, and the healthy tt deck still reads 368.233 and 930.881 ns. The next CI run counted the fault as caught.
+
+The bias settled with a 0.33 us time constant after power-up
+-------------------------------------------------------------
+
+The first period after the supply ramp came out 8 to 18.5 % long, and a 2 pF period was still 0.45 % long 2.7 us after power-up. The settling bench now prints the distance of each bias line from its final value at 2 and 3 us after the ramp starts, and the time constant between them (`tools/run_bench.sh --extracted settling` at each corner, extracted mirrors). At tt every line of the mirrors settles with the same time constant: pref 0.334 us (14.67 mV off at 2 us, 0.73 mV at 3 us), vbn 0.332 us, nsink_g 0.330 us and vbpd 0.337 us. At ss the time constant is 0.304 us, with pref 8.90 mV off at 2 us. On the schematic it is 0.297 us at tt.
+
+pref leads. It is the gate line of every unit of the trim array, about 200 units of 0.5 by 6 um, several picofarads in all, and only the 1.04 uA reference diode (XPref, 16 units) drives it, first as a slew after the supply ramp and then with the diode's small transconductance. vbn and the sink gate are copies taken from pref, so they follow it. The comparator's icomp comes from the ibias mirror and is within 3 uV by 2 us.
+
+On the schematic, a reference four times as strong removes the tail: XNref widened to four 0.52/8 fingers (4.16 uA), XPref to 64 units and its cascode to 16 um, so that the unit current stays 65 nA. pref is then within 0.1 uV of its final value 2 us after the ramp starts, against 6.3 mV before (settling bench, tt, schematic), for about 3 uA more supply current.
+
+Linearity was read before the bias settled
+------------------------------------------
+
+The linearity bench ran one transient from power-up for each of the 11 capacitances and averaged three periods from 2 us plus two estimated periods, so the small capacitances were read while the bias still moved (their periods are short, so their windows came earliest). The 2 pF period read 0.43 % long at ff, and the error lifted the low end towards the fitted line. The nonlinearity at ff read 0.229 % of span, and 0.125 % at ss.
+
+The bench now runs one transient per corner. It powers up on 12 pF, waits 5 us, and then opens one of ten 1 pF plates every four periods, counted by XSPICE flip-flops on osc (benches/plate_steps.spice, ideal switches of 1 Ohm on the bench side). After each step it drops two periods, reads two, and prints how far the second read period lies from the first. The largest difference over the 11 points is printed as settle_change_pct. At ss it reads 0.021 % and at the first point 0.003 %; the differences change sign from point to point and do not shrink along the run, so they are the time step's jitter and not settling. Read settled, the nonlinearity at ss reads 0.229 % of span over 572.9 ns and at the hot code (ss, code 49) 0.271 % over 474.0 ns (signoff sim of the linearity bench, extracted core). The old bench took 2330 CPU seconds at ff and the new one 1036 s.
+
+Edge searches that started on an edge
+-------------------------------------
+
+The first runs of the one-transient linearity bench read half periods. Each plate step is clocked by a rising edge of osc, and the search for the next rising edge started at the step, on that very edge. ngspice's measure then returned crossings in both directions, falling ones included, and at ss with code 49 two crossings 0.4 ns apart. Each search for a falling edge now starts 10 ns after the rising edge before it, and each search for a rising edge 10 ns after the falling edge, and the bench finds every edge of a period.
