@@ -5,7 +5,7 @@
 * Mirror ibias
 XNin ibias ibias vss vss sg13_lv_nmos w=2.5u l=8u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u $ five 0.5/8 fingers, strong inversion so the copies carry little Vds error
 XNcomp icomp ibias vss vss sg13_lv_nmos w=2.5u l=8u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u $ 1:1, 5 uA to the comparator
-XNref pref ibias vss vss sg13_lv_nmos w=0.52u l=8u ng=1 as=0.177p ad=0.177p ps=1.72u pd=1.72u $ one finger widened to 1.04 uA into the array reference, sets code 32 to about 385 ns at tt
+XNref pref ibias vss vss sg13_lv_nmos w=2.08u l=8u ng=4 as=0.551p ad=0.395p ps=5.24u pd=3.6u $ four 0.52/8 fingers, 4.16 uA into the array reference, sets code 32 to about 385 ns at tt
 XNbpd vbpd ibias vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one finger, 1 uA for the array cascode bias
 
 * Bias the array cascodes
@@ -16,8 +16,10 @@ XPbpd vbpd_s vbpd vdd vdd sg13_lv_pmos w=1u l=2.6u ng=1 as=0.34p ad=0.34p ps=2.6
 XPbpd_c vbpd vbpd vbpd_s vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 cascode units at 1 uA, same density as the array cascodes
 
 * Set the array unit
-XPref pref_s pref vdd vdd sg13_lv_pmos w=8u l=6u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ 16 unit fingers at 1.04 uA, one unit is 65 nA
-XPref_c pref vbpd pref_s vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 cascode units, holds the reference at the unit Vsd
+* The reference carries four times the array's 16-unit share, so its gm
+* settles the pref line, some 200 unit gates, soon after power-up.
+XPref pref_s pref vdd vdd sg13_lv_pmos w=32u l=6u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u $ 64 unit fingers at 4.16 uA, one unit is 65 nA
+XPref_c pref vbpd pref_s vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 64 cascode units, 4 um fingers, holds the reference at the unit Vsd
 
 * Add the fixed part of isrc
 XPfix fix_s pref vdd vdd sg13_lv_pmos w=29u l=6u ng=58 as=5.66p ad=5.51p ps=52.64u pd=51.04u $ 58 units

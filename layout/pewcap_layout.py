@@ -542,7 +542,7 @@ ARRAY_NETS = ["pref_s", "fix_s", "bit0_s", "bit1_s", "bit2_s", "bit3_s", "bit4_s
 CASCODES = [
     ("XPbpd", 1.0, 2.6, 1, "vdd", "vbpd_s"),
     ("XPbpd_c", 4.0, 0.5, 1, "vbpd_s", "vbpd"),
-    ("XPref_c", 4.0, 0.5, 1, "pref_s", "pref"),
+    ("XPref_c", 16.0, 0.5, 4, "pref_s", "pref"),
     ("XPpark_c", 4.0, 0.5, 1, "park_s", "ipark"),
     ("XPsref_c", 10.2, 0.5, 3, "sref_s", "sense"),
     ("XPfix_c", 14.6, 0.5, 4, "fix_s", "isrc"),
@@ -556,6 +556,12 @@ CASCODES = [
 SOURCE_TRACKS = ["vbpd_s", "pref_s", "park_s", "sref_s", "fix_s", "bit5_s", "bit4_s", "bit3_s", "bit2_s", "bit1_s",
                  "bit0_s"]
 OUTPUT_TRACKS = ["vbn", "vbpd", "pref", "ipark", "sense", "isrc", "bit5", "bit4", "bit3", "bit2", "bit1", "bit0"]
+
+# Reference units outside the array, fingers in each row. A mismatch among them
+# only scales the nominal current, which calibration trims, so they need no
+# common centroid.
+REFERENCE_ROWS = (10, 10, 10, 10, 8)
+REFERENCE_PITCH = 3.3
 
 
 def drain_net(name):
@@ -629,7 +635,38 @@ def unit_row(block, plan, row, rail, active, tracks, left, first, right):
     return bar_row(block, units, rail_y, active, tracks)
 
 
-def cascode_row(block, base, bus, riser):
+def reference_block(block, bottom, left, strap, links):
+    """Rows of reference fingers, each with a dummy at both ends and a well tie under it."""
+    right = left
+    for index, count in enumerate(REFERENCE_ROWS):
+        rail = snap(bottom + index * REFERENCE_PITCH)
+        active = rail + 1.9
+        track = snap(active + 1.1)
+        device = block.mos(f"XPref_{index}", "pmos", 0.5 * count, 6.0, left + 6.68 + 0.24, active, ng=count)
+        dummies = [block.mos(f"dummy_reference_{index}_left", "pmos", 0.5, 6.0, left, active),
+                   block.mos(f"dummy_reference_{index}_right", "pmos", 0.5, 6.0, after(device, 0.24), active)]
+        for dummy in dummies:
+            block.tie_dummy(dummy, rail + 0.5, active + 0.9)
+        spans, bar_y = bar_row(block, [(device, "pref_s")], rail + 0.5, active, {"pref_s": track})
+
+        # Drains and gates out to the links on Metal3
+        block.hwire("Metal2", spans["pref_s"][1], links["pref_s"] + 0.145, track)
+        block.via("Metal2", "Metal3", links["pref_s"], track)
+        block.hwire("Metal2", spans["pref_s"][1], links["pref"] + 0.145, bar_y)
+        block.via("Metal2", "Metal3", links["pref"], bar_y)
+
+        # Well tie under the sources, fed from the strap
+        right = max(right, dummies[1].active[2])
+        block.ntap(left - 1.3, rail, dummies[1].active[2] - left + 1.6, 1.0)
+        block.hwire("Metal1", strap - 0.2, dummies[1].active[2] + 0.3, rail + 0.5, 0.8)
+        block.via("Metal1", "Metal2", strap, rail + 0.5)
+    top = snap(bottom + len(REFERENCE_ROWS) * REFERENCE_PITCH)
+    block.rect("NWell", left - 1.5, bottom - 0.24, right + 0.5, top - 0.12)
+    assert right + 0.5 < links["pref_s"] - 0.5
+    return {"top": top, "vdd": rail + 0.5, "drain": track, "gate": bar_y}
+
+
+def cascode_row(block, base, start, bus, riser):
     """PMOS cascodes on one vbpd bar, sources down to tracks from the buses, drains up to output tracks."""
     rail_y = base + 0.5
     sources = {net: snap(base + 1.5 + 0.44 * index) for index, net in enumerate(SOURCE_TRACKS)}
@@ -644,7 +681,7 @@ def cascode_row(block, base, bus, riser):
         spans[net] = (min(low, x), max(high, x))
 
     # Place the cascodes and the cascode bias stack
-    x = 138.0
+    x = start
     gates = []
     for name, w, l, ng, even, odd in CASCODES:
         device = block.mos(name, "pmos", w, l, x, active, ng=ng)
@@ -668,7 +705,7 @@ def cascode_row(block, base, bus, riser):
                 if net == "vbpd":
                     block.poly_contact(sx, bar_y)
     block.rect("GatPoly", min(gate[0] for gate in gates), bar_bottom, max(gate[2] for gate in gates), bar_top)
-    block.rect("pSD", 137.82, active - 0.3, x - 0.42, active + 4.3)
+    block.rect("pSD", start - 0.18, active - 0.3, x - 0.42, active + 4.3)
 
     # Place the NMOS cascode bias source, its gate contacted under the active and taken to the pref bus
     source = block.mos("XPbn", "pmos", 2.0, 1.0, x + 0.2, active)
@@ -699,10 +736,10 @@ def cascode_row(block, base, bus, riser):
     # the well, because the deck derives an nBuLay from the well 1 um in, and the
     # tie's own nBuLay must not stand out of it.
     right = after(source, 0.3)
-    block.ntap(138.5, base, right - 140.0, 1.0)
-    block.hwire("Metal1", 137.5, riser["vdd"] + 0.145, rail_y, 0.8)
+    block.ntap(start + 0.5, base, right - start - 2.0, 1.0)
+    block.hwire("Metal1", start - 0.5, riser["vdd"] + 0.145, rail_y, 0.8)
     block.via("Metal1", "Metal3", riser["vdd"], rail_y, tall=True)
-    block.rect("NWell", 137.2, base - 0.3, right + 0.3, bar_top + 0.2)
+    block.rect("NWell", start - 0.8, base - 0.3, right + 0.3, bar_top + 0.2)
     return {"tracks": outputs, "sources": sources, "spans": spans}
 
 
@@ -851,7 +888,7 @@ def nmos_section(block, bus, riser, width):
     # Copies of ibias in two rows, one on the ring and one on a rail of its own
     a_left = block.mos("dummy_bias_a_left", "nmos", 0.5, 8.0, 82.0, row_y)
     diode = block.mos("XNin", "nmos", 2.5, 8.0, after(a_left, 0.3), row_y, ng=5)
-    reference = block.mos("XNref", "nmos", 0.52, 8.0, after(diode, 0.3), row_y)
+    reference = block.mos("XNref", "nmos", 2.08, 8.0, after(diode, 0.3), row_y, ng=4)
     a_right = block.mos("dummy_bias_a_right", "nmos", 0.5, 8.0, after(reference, 0.3), row_y)
     for dummy in (a_left, a_right):
         block.tie_dummy(dummy, ring_y, row_y + 0.9)
@@ -945,7 +982,7 @@ def draw_mirrors(layout):
     block = Block(layout, "mirrors")
     plan = array_plan()
     width = 179.1
-    height = 96.0
+    height = 98.5
 
     # Metal3 on the right: the array buses, then the lines down to the NMOS
     bus = {net: 169.9 + 0.5 * index for index, net in enumerate(ARRAY_NETS)}
@@ -961,11 +998,13 @@ def draw_mirrors(layout):
     right = first + COLUMNS * SLOT
     array_right = right + 6.68
     lowest = {}
+    rows = []
     for row in range(ROWS):
         rail = row_bottom + row * pitch
         active = rail + 1.9
         tracks = {net: snap(active + 1.1 + 0.44 * index) for index, net in enumerate(row_nets(plan, row))}
         spans, bar_y = unit_row(block, plan, row, rail, active, tracks, left, first, right)
+        rows.append((tracks, spans, bar_y))
         for net, (low, high) in spans.items():
             block.hwire("Metal2", high, bus[net] + 0.145, tracks[net])
             block.via("Metal2", "Metal3", bus[net], tracks[net])
@@ -984,8 +1023,23 @@ def draw_mirrors(layout):
     block.rect("NWell", left - 1.5, row_bottom - 0.24, array_right + 0.5, array_top - 0.12)
 
     # Cascodes over the array, switches to their left
-    top = cascode_row(block, array_top, bus, riser)
+    top = cascode_row(block, array_top, 135.5, bus, riser)
     switches = switch_band(block, array_top + 0.38, 92.0, strap, height)
+
+    # Place the reference rows over the left of the array. The lowest well tie
+    # lines up with the switches' own, and two Metal3 links join the rows to the
+    # pref_s track of an array row and to the top row's gate bar.
+    links = {"pref_s": 86.4, "pref": 87.0}
+    reference = reference_block(block, switches["vdd"] - 0.5 - REFERENCE_PITCH, left, strap, links)
+    assert reference["top"] + 0.38 <= height - 0.5
+    drain_row = max(row for row in range(ROWS)
+                    if "pref_s" in rows[row][1] and rows[row][1]["pref_s"][1] <= links["pref_s"])
+    drain_y = rows[drain_row][0]["pref_s"]
+    block.via("Metal2", "Metal3", links["pref_s"], drain_y)
+    block.vwire("Metal3", links["pref_s"], drain_y, reference["drain"])
+    gate_y = rows[-1][2]
+    block.via("Metal2", "Metal3", links["pref"], gate_y)
+    block.vwire("Metal3", links["pref"], gate_y, reference["gate"])
 
     # Bits down to their switches, switched currents out
     for bit, (x, y) in switches["bits"].items():
@@ -1016,7 +1070,7 @@ def draw_mirrors(layout):
     for net in ("vbpd", "vbn", "sense"):
         block.vwire("Metal3", riser[net], bottom[net], top["tracks"][net])
     block.vwire("Metal3", riser["isnk"], bottom["isnk"], isnk_y)
-    block.vwire("Metal2", strap, row_bottom + 0.5, switches["vdd"])
+    block.vwire("Metal2", strap, row_bottom + 0.5, reference["vdd"])
 
     # Substrate ring around the block
     block.ring("p", 0, 0, width, height)
