@@ -84,8 +84,12 @@ foreach line xmirrors.pref xmirrors.vbpd xmirrors.vbn xmirrors.nsink_g icomp
   meas tran late find v($line) at=3u
   let early_uv = (early - final) * 1e6
   let late_uv = (late - final) * 1e6
-  if abs(late_uv) > 1 and early_uv / late_uv > 1
-    let tau_us = 1 / ln(early_uv / late_uv)
+  let decay = 0
+  if abs(late_uv) > 1
+    let decay = early_uv / late_uv
+  end
+  if decay > 1
+    let tau_us = 1 / ln(decay)
     echo "bias line $line: $&early_uv uV at 2 us, $&late_uv uV at 3 us, time constant $&tau_us us"
   else
     echo "bias line $line: $&early_uv uV at 2 us, $&late_uv uV at 3 us, within 1 uV by 3 us"
