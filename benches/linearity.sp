@@ -11,11 +11,12 @@ Pewcap period against sensor capacitance
 
 * Power up over 1 us and let the bias settle on 12 pF. The operating point
 * at full supply is the oscillator's unstable balance, which a noiseless
-* transient never leaves. The bias settles slowest at tt, with a time constant
-* of 0.33 us, and is within 0.01 % about 4.6 us after the ramp starts
-* (benches/settling.sp on the extracted mirrors), so the first step waits 5 us.
+* transient never leaves. The bias settles slowest at tt, where isnk is within
+* 0.1 % 1.56 us after the ramp starts and every bias line within 1 uV by 2 us
+* (benches/settling.sp on the extracted mirrors), so the first step waits
+* 2.5 us and its first read period ends two periods later.
 vdd vdd 0 pwl 0 0 1u {vdd}
-.param settle=5u
+.param settle=2.5u
 .include $ROOT/benches/plate_steps.spice
 
 .control
