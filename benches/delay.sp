@@ -18,15 +18,31 @@ rthreshold threshold vthr 10k
 cthreshold vthr 0 1p
 
 * Ramp the node through 100 Ohm
-* Each ramp starts 80 mV inside the window after 300 ns of rest there and
-* runs 80 mV past the far threshold. The ramp values are set per slope.
-.param slope=1e6 upper=0.5 lower=0.3 rest=0.15 margin=80m
-.param up_from={upper - margin} up_to={upper + margin}
-.param down_from={lower + margin} down_to={lower - margin}
-.param up_start=400n up_end={up_start + (up_to - up_from) / slope}
-.param down_start={up_end + 400n} down_end={down_start + (down_from - down_to) / slope}
-vramp ramp 0 dc {rest} pwl(0 {rest} 80n {rest} 100n {up_from} {up_start} {up_from} {up_end} {up_to}
-+ {up_end + 80n} {up_to} {up_end + 100n} {down_from} {down_start} {down_from} {down_end} {down_to})
+* The node rests below the window, moves within 20 ns to where the ramp
+* starts lead before the upper threshold, rests there for settle and ramps
+* on until after past the threshold. It then moves within 20 ns to lead
+* before the lower threshold, rests for settle and ramps down the same way.
+* Neither move crosses the threshold that it leads to, so the comparator
+* keeps its state. The comparator needs about 100 ns to recover from a move:
+* a 30 ns rest or a 60 ns lead moved the delay at 0.1 V/us by up to 0.8 ns,
+* and 100 ns of each keep it within 0.05 ns of a ramp 80 mV long after a
+* 300 ns rest. The ramp values are set per slope.
+.param slope=1e6 upper=0.5 lower=0.3 rest=0.15 lead=100n after=40n settle=100n
+.param up_from={upper - slope * lead} up_to={upper + slope * after}
+.param down_from={lower + slope * lead} down_to={lower - slope * after}
+.param up_start={30n + settle} up_end={up_start + lead + after}
+.param down_start={up_end + 20n + settle} down_end={down_start + lead + after}
+.csparam ramp_stop = {down_end + 5n}
+vramp ramp_source 0 dc {rest} pwl(0 {rest} 10n {rest} 30n {up_from} {up_start} {up_from} {up_end} {up_to}
++ {up_end + 20n} {down_from} {down_start} {down_from} {down_end} {down_to})
+
+* With grid_on=1, a DC sweep of vgrid from 0 walks the node from outside
+* the window towards a trip in grid_steps coarse steps, then on through it
+* in fine_step steps, so that the latch state at the trip is always known
+.param grid_on=0 grid_outside=0.15 grid_near=0.5 grid_steps=40 fine_step=10u
+vgrid grid 0 0
+bgrid ramp ramp_source v = {grid_on} * ({grid_outside - rest} + min(v(grid), {grid_steps})
++ * {(grid_near - grid_outside) / grid_steps} + max(v(grid) - {grid_steps}, 0) * {fine_step})
 rramp ramp node 100
 cnode node 0 15f
 
@@ -47,8 +63,8 @@ save v(trip) v(vdd)
 * Find the static thresholds, and write the coarse sweeps for the
 * datasheet's hysteresis loop
 * The coarse sweeps bracket the trips. At 0.1 V/us every 10 uV of threshold
-* error is 0.1 ns of delay, so each trip is then found again in 10 uV steps,
-* starting outside the window so that the latch state is known.
+* error is 0.1 ns of delay, so each trip is then found again in 10 uV steps
+* over 2 mV around it, reached in 5 mV steps from outside the window.
 * Scalars travel between plots as variables.
 set wr_singlescale
 set wr_vecnames
@@ -63,21 +79,39 @@ let half = v(vdd)[0] / 2
 meas dc coarse_lower when v(trip)=$&half fall=1 > /dev/null
 set coarse_lower = "$&coarse_lower"
 
-let start = $coarse_lower - 5m
-let stop = $coarse_upper + 2m
-dc vramp $&start $&stop 10u
+let outside = $coarse_lower - 20m
+let near = $coarse_upper - 1m
+let steps = ceil((near - outside) / 5m)
+alterparam grid_on = 1
+alterparam grid_outside = $&outside
+alterparam grid_near = $&near
+alterparam grid_steps = $&steps
+alterparam fine_step = 10u
+reset
+save v(trip) v(vdd) v(ramp)
+let last = steps + 200
+dc vgrid 0 $&last 1
 let half = v(vdd)[0] / 2
-meas dc upper when v(trip)=$&half rise=1
+meas dc upper find v(ramp) when v(trip)=$&half rise=1
 set upper = "$&upper"
-let start = $coarse_upper + 5m
-let stop = $coarse_lower - 2m
-dc vramp $&start $&stop -10u
+let outside = $coarse_upper + 20m
+let near = $coarse_lower + 1m
+let steps = ceil((outside - near) / 5m)
+alterparam grid_outside = $&outside
+alterparam grid_near = $&near
+alterparam grid_steps = $&steps
+alterparam fine_step = -10u
+reset
+save v(trip) v(vdd) v(ramp)
+let last = steps + 200
+dc vgrid 0 $&last 1
 let half = v(vdd)[0] / 2
-meas dc lower when v(trip)=$&half fall=1
+meas dc lower find v(ramp) when v(trip)=$&half fall=1
 set lower = "$&lower"
 let upper_mv = $upper * 1000
 let lower_mv = $lower * 1000
 print upper_mv lower_mv
+alterparam grid_on = 0
 alterparam upper = $upper
 alterparam lower = $lower
 
@@ -105,8 +139,7 @@ foreach label $labels
   save v(node) v(chg) v(chg_b) v(vdd)
 
   * Hold the step at 0.1 ns. A 0.05 ns step moves no delay by more than 0.01 ns.
-  let stop = 1.2e-6 + 2 * 0.16 / slope
-  tran 0.1n $&stop 0 0.1n
+  tran 0.1n $&ramp_stop 0 0.1n
 
   * Time each edge from the node crossing its threshold
   * A rise is the node rising through the upper threshold, which drops chg

@@ -13,8 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("mirrors", "steering", "comparator", "buffer", "selector", "reference_cap")
 SLOPES = ("0p1", "0p2", "0p4", "0p7", "1p0", "1p5")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                   r"no such vector|failed!|^Undefined parameter|Unable to open", re.M)
+                   r"no such vector|failed!|^Undefined parameter|Unable to open|Transient op started", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LANES = 2
+SETTLED_PCT = 0.01
 
 
 class BenchError(Exception):
@@ -92,55 +94,92 @@ def figure(text, name):
     return float(found[-1])
 
 
+# Node transients: the node rests 10 ns, moves within 20 ns to a level and
+# rests there, moves within 20 ns to the ramp's start and rests again. After
+# a move into the window the comparator needs about 100 ns to recover, and a
+# ramp that starts 100 ns before its threshold reads the delay at 0.1 V/us
+# within 0.05 ns of one that starts 80 mV before it after a 300 ns rest. The
+# capacitance ramps took the same charge at 0.1 and 0.5 ns steps, but the
+# reversals keep the 0.1 ns step of the delay table that they subtract.
+FLIP_REST = 20e-9
+MOVE_REST = 100e-9
+RAMP_LEAD = 100e-9
+CAPACITANCE_STEP = 0.5e-9
+REVERSAL_STEP = 0.1e-9
+REVERSAL_SLOPES = (0.25e6, 0.5e6, 1e6, 2e6)
+
+
+def ramp_start(level_rest, start_rest):
+    """When the ramp starts, as the node deck's source places it."""
+    return 30e-9 + level_rest + 20e-9 + start_rest
+
+
+def ramp_lines(hold, level, start, finish, slope, level_rest, start_rest):
+    return [f"alterparam hold = {hold:.6f}", f"alterparam level = {level:.6f}", f"alterparam start = {start:.6f}",
+            f"alterparam finish = {finish:.6f}", f"alterparam slope = {slope:g}",
+            f"alterparam level_rest = {level_rest:.4e}", f"alterparam start_rest = {start_rest:.4e}", "reset"]
+
+
 def node_control(upper, lower):
-    """Sweeps and ramps of the node deck, for the window that the coarse sweep found."""
+    """DC sweeps of every code each way, then ramps of the window for the capacitance."""
     below, above = lower - 0.05, upper + 0.05
     inner_lower, inner_upper = lower + 0.01, upper - 0.01
-    control = [".control", "set num_threads=1", "save v(xdut.node) i(vnode)",
-               "", "* Sweep the node towards each threshold from outside the window, every code",
-               "let code = 0", "while code < 64", "  alterparam code = $&code", "  reset", "  save v(xdut.node) i(vnode)",
-               f"  dc vnode {below:.6f} {upper - 2e-3:.6f} 5m",
-               f"  meas dc charge_lower find i(vnode) at={inner_lower:.6f}",
-               f"  meas dc charge_upper find i(vnode) at={inner_upper:.6f}",
-               '  set charge = "$&charge_lower $&charge_upper"',
-               f"  dc vnode {above:.6f} {lower + 2e-3:.6f} -5m",
-               f"  meas dc discharge_lower find i(vnode) at={inner_lower:.6f}",
-               f"  meas dc discharge_upper find i(vnode) at={inner_upper:.6f}",
-               '  echo "current $&code $charge $&discharge_lower $&discharge_upper"',
-               "  destroy all", "  let code = code + 1", "end", "",
+    control = [".control", "set num_threads=1",
+               "", "* Take every code's currents 10 mV inside each threshold, charging and discharging.",
+               "* Each sweep starts outside the window and steps exactly onto both points.",
+               "save i(vnode)"]
+    step = (inner_upper - inner_lower) / 4
+    for code in range(64):
+        control += [f"alter vcode{bit} dc = {'$&supply' if code >> bit & 1 else '0'}" for bit in range(6)]
+        for side, start, stop, sign in (("charge", inner_lower - 2 * step, inner_upper + step / 2, 1),
+                                        ("discharge", inner_upper + 2 * step, inner_lower - step / 2, -1)):
+            control += [f"dc vnode {start:.6f} {stop:.6f} {sign * step:.6f}",
+                        "let first = i(vnode)[2]", "let second = i(vnode)[6]",
+                        f'echo "{side} {code} $&first $&second"', "destroy all"]
+    control += ["",
                "* Ramp the node through the window at two slopes, each way, on each capacitor",
                "alterparam code = 32"]
     for selected in (0, 1):
-        for direction, first, last in (("charge", below, upper - 4e-3), ("discharge", above, lower + 4e-3)):
+        for direction in ("charge", "discharge"):
             for slope in (1e6, 2e6):
-                stop = 500e-9 + abs(last - first) / slope + 20e-9
-                edge = "rise" if direction == "charge" else "fall"
-                start_volt, end_volt = (inner_lower, inner_upper) if direction == "charge" else (inner_upper, inner_lower)
-                control += [f"alterparam use_reference = {selected}", f"alterparam slope = {slope:g}",
-                            f"alterparam hold = {below:.6f}", f"alterparam start = {first:.6f}",
-                            f"alterparam finish = {last:.6f}", "reset", "save v(xdut.node) i(vnode)",
-                            f"tran 0.1n {stop:.4e} 0 0.1n",
-                            f"meas tran start when v(xdut.node)={start_volt:.6f} {edge}=1 td=500n",
-                            f"meas tran end when v(xdut.node)={end_volt:.6f} {edge}=1 td=500n",
+                if direction == "charge":
+                    levels = (below, below, below, upper - 4e-3, slope, 10e-9, 10e-9)
+                    edge, start_volt, end_volt = "rise", inner_lower, inner_upper
+                else:
+                    levels = (below, above, above, lower + 4e-3, slope, FLIP_REST, MOVE_REST)
+                    edge, start_volt, end_volt = "fall", inner_upper, inner_lower
+                begin = ramp_start(levels[5], levels[6])
+                stop = begin + abs(levels[3] - levels[2]) / slope + 20e-9
+                control += [f"alterparam use_reference = {selected}", *ramp_lines(*levels),
+                            "save v(xdut.node) i(vnode)", f"tran {CAPACITANCE_STEP:.4e} {stop:.4e} 0 {CAPACITANCE_STEP:.4e}",
+                            f"meas tran start when v(xdut.node)={start_volt:.6f} {edge}=1 td={begin:.4e}",
+                            f"meas tran end when v(xdut.node)={end_volt:.6f} {edge}=1 td={begin:.4e}",
                             "meas tran charge integ i(vnode) from=$&start to=$&end",
                             f'echo "ramp {selected} {direction} {slope:g} $&charge"', "destroy all"]
     return control + [".endc"]
 
 
-REVERSAL_SLOPES = (0.25e6, 0.5e6, 1e6, 2e6)
+def reversal_ramps(upper, lower):
+    """Each reversal ramp: its direction, slope, source levels and start."""
+    below, above = lower - 0.05, upper + 0.05
+    ramps = []
+    for slope in REVERSAL_SLOPES:
+        ramps.append(("rise", slope, (below, below, upper - slope * RAMP_LEAD, upper + 0.03, slope,
+                                      10e-9, MOVE_REST)))
+        ramps.append(("fall", slope, (below, above, lower + slope * RAMP_LEAD, lower - 0.03, slope,
+                                      FLIP_REST, MOVE_REST)))
+    return ramps
 
 
 def reversal_control(upper, lower):
     """Ramps 30 mV through each threshold, written out for the reversal charge."""
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(xdut.node) i(vnode)", "alterparam code = 32", "alterparam use_reference = 0"]
-    for direction, first, last in (("rise", lower - 0.05, upper + 0.03), ("fall", upper + 0.05, lower - 0.03)):
-        for slope in REVERSAL_SLOPES:
-            stop = 500e-9 + abs(last - first) / slope + 120e-9
-            control += [f"alterparam slope = {slope:g}", f"alterparam hold = {lower - 0.05:.6f}",
-                        f"alterparam start = {first:.6f}", f"alterparam finish = {last:.6f}", "reset",
-                        "save v(xdut.node) i(vnode)", f"tran 0.1n {stop:.4e} 0 0.1n",
-                        f"wrdata reversal_{direction}_{slope / 1e6:g}.txt v(xdut.node) i(vnode)", "destroy all"]
+               "alterparam code = 32", "alterparam use_reference = 0"]
+    for direction, slope, levels in reversal_ramps(upper, lower):
+        stop = ramp_start(levels[5], levels[6]) + RAMP_LEAD + 115e-9
+        control += [*ramp_lines(*levels), "save v(xdut.node) i(vnode)",
+                    f"tran {REVERSAL_STEP:.4e} {stop:.4e} 0 {REVERSAL_STEP:.4e}",
+                    f"wrdata reversal_{direction}_{slope / 1e6:g}.txt v(xdut.node) i(vnode)", "destroy all"]
     return control + [".endc"]
 
 
@@ -154,7 +193,7 @@ def between(points, value):
     return points[-1][1]
 
 
-def reversal_charge(path, direction, slope, parameters):
+def reversal_charge(path, direction, slope, after, parameters):
     """Charge that a reversal moves beyond an ideal switch after the comparator's delay.
 
     The source takes i = I(v) - Cint dv/dt. Ideally I is the charge current up
@@ -173,7 +212,7 @@ def reversal_charge(path, direction, slope, parameters):
     threshold = upper if direction == "rise" else lower
     crossed = None
     for (t0, v0, _), (t1, v1, _) in zip(rows, rows[1:]):
-        if (v0 - threshold) * (v1 - threshold) <= 0 and v1 != v0 and t0 > 450e-9:
+        if (v0 - threshold) * (v1 - threshold) <= 0 and v1 != v0 and t0 > after:
             crossed = t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
             break
     if crossed is None:
@@ -222,28 +261,27 @@ def window_control():
             "dc vnode 0.7 0.15 -1m", "meas dc lower when i(vnode)=0 rise=1", ".endc"]
 
 
-def characterise(folder, header, netlist):
+def characterise(pool, folder, header, netlist):
     """Block simulations that set the model's parameters."""
     parameters = {}
 
     # Find the window that the node sweeps must reach, then take the
     # thresholds and delay against slope from the comparator with its load
-    window = run_spice(write_deck(folder, "window", flatten(ROOT / "model/node.sp"), window_control(),
-                                  header, netlist))
+    window = pool.submit(run_spice, write_deck(folder, "window", flatten(ROOT / "model/node.sp"), window_control(),
+                                               header, netlist)).result()
     upper, lower = figure(window, "upper"), figure(window, "lower")
-    with ThreadPoolExecutor(4) as pool:
-        delay_job = pool.submit(run_spice, write_deck(folder, "delay", flatten(ROOT / "benches/delay.sp"), [],
-                                                      header, netlist))
+    delay_job = pool.submit(run_spice, write_deck(folder, "delay", flatten(ROOT / "benches/delay.sp"), [],
+                                                  header, netlist))
 
-        # Selector resistance, and node currents and capacitance
-        selector_job = pool.submit(run_spice, write_deck(folder, "selector", flatten(ROOT / "model/selector.sp"),
-                                                         selector_control(upper, lower), header, netlist))
-        node_job = pool.submit(run_spice, write_deck(folder, "node", flatten(ROOT / "model/node.sp"),
-                                                     node_control(upper, lower), header, netlist))
-        reversal_job = pool.submit(run_spice, write_deck(folder, "reversal", flatten(ROOT / "model/node.sp"),
-                                                         reversal_control(upper, lower), header, netlist))
-        delay, selector, node = delay_job.result(), selector_job.result(), node_job.result()
-        reversal_job.result()
+    # Node currents and capacitance, reversals, and selector resistance
+    node_job = pool.submit(run_spice, write_deck(folder, "node", flatten(ROOT / "model/node.sp"),
+                                                 node_control(upper, lower), header, netlist))
+    reversal_job = pool.submit(run_spice, write_deck(folder, "reversal", flatten(ROOT / "model/node.sp"),
+                                                     reversal_control(upper, lower), header, netlist))
+    selector_job = pool.submit(run_spice, write_deck(folder, "selector", flatten(ROOT / "model/selector.sp"),
+                                                     selector_control(upper, lower), header, netlist))
+    delay, node, selector = delay_job.result(), node_job.result(), selector_job.result()
+    reversal_job.result()
 
     parameters["upper_volt"] = figure(delay, "upper_mv") / 1000
     parameters["lower_volt"] = figure(delay, "lower_mv") / 1000
@@ -257,9 +295,18 @@ def characterise(folder, header, netlist):
     parameters["ron_reference"] = (ron["lower"][0], ron["upper"][0])
     parameters["ron_sensor"] = (ron["lower"][1], ron["upper"][1])
 
-    currents = re.findall(rf"(?m)^current (\d+) ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})", node)
-    if [int(row[0]) for row in currents] != list(range(64)):
+    # Charge at the lower then the upper point, discharge from the upper down
+    found = {side: {int(code): (float(first), float(second)) for code, first, second in
+                    re.findall(rf"(?m)^{side} (\d+) ({NUMBER}) ({NUMBER})", node)} for side in ("charge", "discharge")}
+    if any(sorted(found[side]) != list(range(64)) for side in found):
         raise BenchError("the node deck printed no current for some code")
+    currents = [(str(code), *found["charge"][code], found["discharge"][code][1], found["discharge"][code][0])
+                for code in range(64)]
+
+    # A point inside the window that lost its steering state shows as a sign
+    for row in currents:
+        if not (float(row[1]) > 0 and float(row[2]) > 0 and float(row[3]) < 0 and float(row[4]) < 0):
+            raise BenchError(f"the node sweep lost the steering state at code {row[0]}")
 
     # Extend the currents from 10 mV inside the window to the thresholds
     def at_thresholds(inner_low, inner_high):
@@ -289,9 +336,10 @@ def characterise(folder, header, netlist):
     parameters["reference_farad"] = sum(total) / 2 - parameters["internal_farad"]
 
     # Charge of each reversal beyond the comparator's delay, against slope
-    parameters["reversal"] = [(slope / 1e6,
-                               reversal_charge(folder / f"reversal_rise_{slope / 1e6:g}.txt", "rise", slope, parameters),
-                               reversal_charge(folder / f"reversal_fall_{slope / 1e6:g}.txt", "fall", slope, parameters))
+    charges = {(direction, slope): reversal_charge(folder / f"reversal_{direction}_{slope / 1e6:g}.txt", direction,
+                                                   slope, ramp_start(levels[5], levels[6]), parameters)
+               for direction, slope, levels in reversal_ramps(upper, lower)}
+    parameters["reversal"] = [(slope / 1e6, charges[("rise", slope)], charges[("fall", slope)])
                               for slope in REVERSAL_SLOPES]
     return parameters
 
@@ -344,21 +392,24 @@ def main():
         if not path.is_file():
             raise BenchError(f"no file {path}")
 
-    # Transistor periods and block parameters side by side. The parameters
-    # are written first, so that the records can use them even where the
-    # transistor oscillator fails.
-    with ThreadPoolExecutor(2) as pool:
+    # Transistor periods and block parameters, LANES decks at a time. The
+    # parameters are written first, so that the records can use them even
+    # where the transistor oscillator fails.
+    with ThreadPoolExecutor(LANES) as pool:
         oscillator_job = pool.submit(run_spice, write_deck(folder, "oscillator", flatten(ROOT / "model/oscillator.sp"),
                                                            [], header, netlist))
-        parameters = pool.submit(characterise, folder, header, netlist).result()
+        parameters = characterise(pool, folder, header, netlist)
         parameters_file = folder / "model_parameters.txt"
         write_parameters(parameters_file, parameters)
         print(f"model bench: parameters in {parameters_file}", flush=True)
         oscillator = oscillator_job.result()
-    periods = {int(selected): float(period)
-               for selected, period in re.findall(rf"(?m)^oscillator (\d) ({NUMBER})", oscillator)}
-    if set(periods) != {0, 1}:
-        raise BenchError("the oscillator deck printed no period")
+    periods, settled = {}, {}
+    for name in ("reference", "sensor"):
+        found = re.findall(rf"(?m)^{name} ({NUMBER}) ({NUMBER})", oscillator)
+        if len(found) != 1:
+            raise BenchError(f"the oscillator deck printed no {name} period")
+        first, last = float(found[0][0]), float(found[0][1])
+        periods[name], settled[name] = last, abs(last / first - 1) * 100
 
     reference = model_period(folder, parameters_file, None)
     sensor = model_period(folder, parameters_file, 12)
@@ -366,6 +417,14 @@ def main():
     # Figures of the blocks, the model and the transistors
     print(f"upper_threshold_mv = {parameters['upper_volt'] * 1000:.2f}")
     print(f"lower_threshold_mv = {parameters['lower_volt'] * 1000:.2f}")
+    for slope, rise, fall in parameters["delay"]:
+        label = f"{slope:.1f}".replace(".", "p")
+        print(f"delay_rise_b_ns_{label} = {rise:.4f}")
+        print(f"delay_fall_b_ns_{label} = {fall:.4f}")
+    for slope, rise, fall in parameters["reversal"]:
+        label = f"{slope:g}".replace(".", "p")
+        print(f"reversal_rise_fc_{label} = {rise * 1e15:.3f}")
+        print(f"reversal_fall_fc_{label} = {fall * 1e15:.3f}")
     print(f"internal_ff = {parameters['internal_farad'] * 1e15:.1f}")
     print(f"reference_pf = {parameters['reference_farad'] * 1e12:.4f}")
     print(f"charge_code32_ua = {sum(parameters['charge_amp'][32]) / 2 * 1e6:.4f}")
@@ -373,11 +432,18 @@ def main():
     print(f"ron_reference_ohm = {max(parameters['ron_reference']):.1f}")
     print(f"ron_sensor_ohm = {max(parameters['ron_sensor']):.1f}")
     print(f"model_reference_ns = {reference:.3f}")
-    print(f"transistor_reference_ns = {periods[1]:.3f}")
+    print(f"transistor_reference_ns = {periods['reference']:.3f}")
+    print(f"settle_reference_pct = {settled['reference']:.4f}")
     print(f"model_12p_ns = {sensor:.3f}")
-    print(f"transistor_12p_ns = {periods[0]:.3f}")
-    print(f"error_reference_pct = {abs(reference / periods[1] - 1) * 100:.4f}")
-    print(f"error_12p_pct = {abs(sensor / periods[0] - 1) * 100:.4f}")
+    print(f"transistor_12p_ns = {periods['sensor']:.3f}")
+    print(f"settle_12p_pct = {settled['sensor']:.4f}")
+    print(f"error_reference_pct = {abs(reference / periods['reference'] - 1) * 100:.4f}")
+    print(f"error_12p_pct = {abs(sensor / periods['sensor'] - 1) * 100:.4f}")
+
+    # Two successive averages that differ by more than SETTLED_PCT are no reading
+    for name, change in settled.items():
+        if change > SETTLED_PCT:
+            raise BenchError(f"the {name} period moved {change:.4f} % between its last two averages")
 
 
 if __name__ == "__main__":

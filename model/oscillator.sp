@@ -1,39 +1,98 @@
-Pewcap oscillator period at code 32
+Pewcap oscillator period at code 32, on the reference and then the 12 pF sensor
 
 .param vdd=1.2 ibias=5u vthr=0.4 rsensor=1k cpin=2p csensor=12p
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/static_code.spice
 .option method=gear reltol=1e-4 trtol=1
 
 * Power up over 1 us, as in the linearity bench
 vdd vdd 0 pwl 0 0 1u {vdd}
 
+* Hold code 32, and select the reference until the switch to the sensor.
+* The bias settles with a time constant near 0.33 us, slowest at ff, where
+* the reference period is within 0.004 % of its final value from 4.6 us on.
+* The reference is read from settle_time on, and switch_time leaves room for
+* seven reference edges of up to 370 ns. A maximum step of 1 ns moved the
+* periods by up to 0.03 % at ff, and 0.5 ns keeps the edge noise near 0.01 ns.
+.param settle_time=5u switch_time=7.8u stop_time=20u max_step=0.5n
+vcode5 code5_source 0 {vdd}
+vcode4 code4_source 0 0
+vcode3 code3_source 0 0
+vcode2 code2_source 0 0
+vcode1 code1_source 0 0
+vcode0 code0_source 0 0
+vselect select_source 0 pwl 0 {vdd} {switch_time} {vdd} {switch_time + 2n} 0
+
+.csparam half = {vdd / 2}
+.csparam settle_time = {settle_time}
+.csparam switch_time = {switch_time}
+.csparam stop_time = {stop_time}
+.csparam max_step = {max_step}
+
 .control
 set num_threads=1
-save v(osc) v(vdd)
+save v(osc)
 
-* Run the reference, then the 12 pF sensor
-foreach selected 1 0
-  alterparam use_reference = $selected
-  reset
-  if $selected = 1
-    let estimate = 400n
-  else
-    let estimate = 1.1u
-  end
-  let settle = 2e-6 + 2 * estimate
-
-  * Leave room for five periods of up to 1.5 us, so that a circuit whose
-  * period is far off still gives a figure
-  let stop = settle + 8e-6
-  tran 0.5n $&stop 0 0.5n
-
-  * Average five whole periods after the start
-  let half = v(vdd)[length(v(vdd)) - 1] / 2
-  meas tran first when v(osc)=$&half rise=1 td=$&settle
-  meas tran last when v(osc)=$&half rise=6 td=$&settle
-  let period_ns = (last - first) / 5 * 1e9
-  echo "oscillator $selected $&period_ns"
+* Run up to the switch, then read the reference as two averages of three
+* periods. The reference edges are noisier than the sensor's at ss, and
+* three periods keep that noise well below the 0.01 % that counts as settled.
+stop when time > $&switch_time
+tran $&max_step $&stop_time 0 $&max_step
+let reached = time[length(time) - 1]
+if reached ge stop_time
+  echo "Error: the transient reached its stop time before the switch"
+  quit 1
 end
+let edge1 = 0
+let edge4 = 0
+let edge7 = 0
+meas tran edge1 when v(osc)=$&half rise=1 td=$&settle_time
+meas tran edge4 when v(osc)=$&half rise=4 td=$&settle_time
+meas tran edge7 when v(osc)=$&half rise=7 td=$&settle_time
+if edge1 le 0 or edge4 le edge1 or edge7 le edge4 or edge7 gt switch_time
+  echo "Error: the reference gave fewer than seven edges before the switch"
+  quit 1
+end
+let reference_first_ns = (edge4 - edge1) / 3 * 1e9
+let reference_last_ns = (edge7 - edge4) / 3 * 1e9
+echo "reference $&reference_first_ns $&reference_last_ns"
+
+* Continue until the sensor has given three edges, and estimate its period
+let estimate_at = switch_time + 12 * reference_last_ns * 1e-9
+delete all
+stop when time > $&estimate_at
+resume
+let reached = time[length(time) - 1]
+if reached ge stop_time
+  echo "Error: the transient reached its stop time before three sensor edges"
+  quit 1
+end
+let sensor1 = 0
+let sensor3 = 0
+meas tran sensor1 when v(osc)=$&half rise=1 td=$&switch_time
+meas tran sensor3 when v(osc)=$&half rise=3 td=$&switch_time
+if sensor1 le switch_time or sensor3 le sensor1
+  echo "Error: the sensor gave fewer than three edges"
+  quit 1
+end
+
+* Drop those two periods, then read two averages of two periods and stop
+let sensor_estimate = (sensor3 - sensor1) / 2
+let read_until = sensor3 + 4.25 * sensor_estimate
+delete all
+stop when time > $&read_until
+resume
+let sensor5 = 0
+let sensor7 = 0
+meas tran sensor5 when v(osc)=$&half rise=5 td=$&switch_time
+meas tran sensor7 when v(osc)=$&half rise=7 td=$&switch_time
+if sensor5 le sensor3 or sensor7 le sensor5
+  echo "Error: the sensor gave fewer than seven edges"
+  quit 1
+end
+let sensor_first_ns = (sensor5 - sensor3) / 2 * 1e9
+let sensor_last_ns = (sensor7 - sensor5) / 2 * 1e9
+let reached_ns = time[length(time) - 1] * 1e9
+echo "sensor $&sensor_first_ns $&sensor_last_ns"
+echo "stopped_ns = $&reached_ns"
 .endc
 .end
