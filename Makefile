@@ -67,8 +67,8 @@ TEMPERATURE_PARAMETERS := $(MODEL_RUNS)/tt_1p20V_27C/model_parameters.txt:tt:27 
 VENV := $(BUILD)/venv
 
 model-runs:
-	signoff sim signoff/pewcap.toml model
-	signoff sim signoff/pewcap.toml model --corner tt_1p20V_27C --at temp=$(subst $(eval) ,$(comma),$(TEMPERATURES)) --out $(BUILD)/signoff/model_temperature
+	MODEL_CODES=all signoff sim signoff/pewcap.toml model
+	MODEL_CODES=all signoff sim signoff/pewcap.toml model --corner tt_1p20V_27C --at temp=$(subst $(eval) ,$(comma),$(TEMPERATURES)) --out $(BUILD)/signoff/model_temperature
 
 # Write the model's records into doc/records from those runs
 records:

@@ -18,6 +18,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LANES = 2
 SETTLED_PCT = 0.01
 
+# The rows judge the model at code 32 alone. The records of every code come
+# from `make model-runs`, which asks for all 64 codes.
+CODES = range(64) if os.environ.get("MODEL_CODES") == "all" else (32,)
+
 
 class BenchError(Exception):
     pass
@@ -125,11 +129,11 @@ def node_control(upper, lower):
     below, above = lower - 0.05, upper + 0.05
     inner_lower, inner_upper = lower + 0.01, upper - 0.01
     control = [".control", "set num_threads=1",
-               "", "* Take every code's currents 10 mV inside each threshold, charging and discharging.",
+               "", "* Take each code's currents 10 mV inside each threshold, charging and discharging.",
                "* Each sweep starts outside the window and steps exactly onto both points.",
                "save i(vnode)"]
     step = (inner_upper - inner_lower) / 4
-    for code in range(64):
+    for code in CODES:
         control += [f"alter vcode{bit} dc = {'$&supply' if code >> bit & 1 else '0'}" for bit in range(6)]
         for side, start, stop, sign in (("charge", inner_lower - 2 * step, inner_upper + step / 2, 1),
                                         ("discharge", inner_upper + 2 * step, inner_lower - step / 2, -1)):
@@ -298,10 +302,10 @@ def characterise(pool, folder, header, netlist):
     # Charge at the lower then the upper point, discharge from the upper down
     found = {side: {int(code): (float(first), float(second)) for code, first, second in
                     re.findall(rf"(?m)^{side} (\d+) ({NUMBER}) ({NUMBER})", node)} for side in ("charge", "discharge")}
-    if any(sorted(found[side]) != list(range(64)) for side in found):
+    if any(sorted(found[side]) != list(CODES) for side in found):
         raise BenchError("the node deck printed no current for some code")
     currents = [(str(code), *found["charge"][code], found["discharge"][code][1], found["discharge"][code][0])
-                for code in range(64)]
+                for code in CODES]
 
     # A point inside the window that lost its steering state shows as a sign
     for row in currents:
@@ -314,8 +318,8 @@ def characterise(pool, folder, header, netlist):
         return (inner_low + slope * (parameters["lower_volt"] - lower - 0.01),
                 inner_high + slope * (parameters["upper_volt"] - upper + 0.01))
 
-    parameters["charge_amp"] = [at_thresholds(float(row[1]), float(row[2])) for row in currents]
-    parameters["discharge_amp"] = [at_thresholds(-float(row[3]), -float(row[4])) for row in currents]
+    parameters["charge_amp"] = {int(row[0]): at_thresholds(float(row[1]), float(row[2])) for row in currents}
+    parameters["discharge_amp"] = {int(row[0]): at_thresholds(-float(row[3]), -float(row[4])) for row in currents}
 
     # Each ramp's charge is I window / slope - C window, so two slopes give C
     ramps = {(int(selected), direction, float(slope)): float(charge)
@@ -351,7 +355,7 @@ def write_parameters(path, parameters):
     for side in (0, 1):
         lines.append(f"ron_reference {side} {parameters['ron_reference'][side]:.6e}")
         lines.append(f"ron_sensor {side} {parameters['ron_sensor'][side]:.6e}")
-    for code in range(64):
+    for code in CODES:
         for side in (0, 1):
             lines.append(f"charge_amp {code} {side} {parameters['charge_amp'][code][side]:.6e}")
             lines.append(f"discharge_amp {code} {side} {parameters['discharge_amp'][code][side]:.6e}")

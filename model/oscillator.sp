@@ -8,12 +8,12 @@ Pewcap oscillator period at code 32, on the reference and then the 12 pF sensor
 vdd vdd 0 pwl 0 0 1u {vdd}
 
 * Hold code 32, and select the reference until the switch to the sensor.
-* The bias settles with a time constant near 0.33 us, slowest at ff, where
-* the reference period is within 0.004 % of its final value from 4.6 us on.
-* The reference is read from settle_time on, and switch_time leaves room for
-* seven reference edges of up to 370 ns. A maximum step of 1 ns moved the
-* periods by up to 0.03 % at ff, and 0.5 ns keeps the edge noise near 0.01 ns.
-.param settle_time=5u switch_time=7.8u stop_time=20u max_step=0.5n
+* Every bias line is within 1 uV of its final value 2 us after power-up
+* (benches/settling.sp, extracted mirrors, tt and ss). The reference is read
+* from settle_time on, and switch_time leaves room for seven reference edges of
+* up to 570 ns. A maximum step of 1 ns moved the periods by up to 0.03 % at
+* ff, and 0.5 ns keeps the edge noise near 0.01 ns.
+.param settle_time=2.5u switch_time=6.5u stop_time=20u max_step=0.5n
 vcode5 code5_source 0 {vdd}
 vcode4 code4_source 0 0
 vcode3 code3_source 0 0

@@ -26,6 +26,7 @@ module pewcap_model (
     real ron_sensor[2] = '{800.0, 800.0};
     real charge_amp[64][2];
     real discharge_amp[64][2];
+    int code_points[64];
 
     // Tables against the node slope in V/us: the comparator's delay in ns,
     // and the charge in C that a reversal moves beyond it
@@ -90,6 +91,9 @@ module pewcap_model (
         end
         table_points = '{0, 0};
         currents = 0;
+        for (int code = 0; code < 64; code++) begin
+            code_points[code] = 0;
+        end
         loaded = 1'b1;
         while (!$feof(file)) begin
             found = $fgets(line, file);
@@ -114,10 +118,12 @@ module pewcap_model (
             end else if (name == "charge_amp") begin
                 found = $sscanf(line, "%s %d %d %g", name, index, side, value);
                 charge_amp[index][side] = value;
+                code_points[index]++;
                 currents++;
             end else if (name == "discharge_amp") begin
                 found = $sscanf(line, "%s %d %d %g", name, index, side, value);
                 discharge_amp[index][side] = value;
+                code_points[index]++;
                 currents++;
             end else if (name == "delay") begin
                 found = $sscanf(line, "%s %g %g %g", name, slope, rise, fall);
@@ -131,8 +137,16 @@ module pewcap_model (
             end
         end
         $fclose(file);
-        if (currents != 256) begin
-            $display("Error: model: %0d of the 256 currents in %s", currents, path);
+        // A file holds all four currents of every code it names. The sign-off
+        // run measures code 32 alone, and the records need all 64.
+        for (int code = 0; code < 64; code++) begin
+            if (code_points[code] != 0 && code_points[code] != 4) begin
+                $display("Error: model: %0d of the four currents of code %0d in %s", code_points[code], code, path);
+                $finish(1);
+            end
+        end
+        if (currents == 0) begin
+            $display("Error: model: no currents in %s", path);
             $finish(1);
         end
         if (table_points[DELAY] < 2 || table_points[REVERSAL] < 2) begin
@@ -187,6 +201,10 @@ module pewcap_model (
     function automatic real node_current(input real volt);
         if (!bias_on) begin
             return 0.0;
+        end
+        if (loaded && code_points[trim] != 4) begin
+            $display("Error: model: no currents of code %0d were read", trim);
+            $finish(1);
         end
         if (charging) begin
             return current_scale * between(charge_amp[trim][0], charge_amp[trim][1], volt);
