@@ -8,14 +8,18 @@ xtail tail icomp vdd vdd sg13_lv_pmos w=600u l=1u ng=120 as=115.5p ad=114p ps=65
 xtail_out otail icomp vdd vdd sg13_lv_pmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 units, 2 uA bounds the output stage current in both states
 
 * Compare node against vthr
-xinput_node left node tail tail sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ sets the window with k, short for little drain capacitance on the latch, W/L 60 leaves the ss tail 90 mV
-xinput_thr right vthr tail tail sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ matches xinput_node
+* Tie the pair's well to icomp, under the tail node, so its lower threshold
+* leaves the tail above its saturation voltage. The source-to-well junction is
+* then forward-biased by up to 0.25 V at ss, -20 C (10 fA) and 0.14 V at ss,
+* 85 C (57 pA).
+xinput_node left node tail icomp sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ sets the window with k, short for little drain capacitance on the latch, W/L 80 leaves the ss tail 60 mV above its Vdsat
+xinput_thr right vthr tail icomp sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches xinput_node
 
 * Load the pair with diodes and the cross-coupled latch
-xdiode_left left left vss vss sg13_lv_nmos w=0.3u l=0.4u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ two minimum fingers, strong inversion, so the window sigma goes as 1/(L sqrt(I)) and not with W
-xdiode_right right right vss vss sg13_lv_nmos w=0.3u l=0.4u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ matches xdiode_left
-xcross_left left right vss vss sg13_lv_nmos w=2.1u l=0.4u ng=14 as=0.444p ad=0.399p ps=8.32u pd=7.42u $ k = 7 in 14 fingers of the diode's size, less latch capacitance than k = 8
-xcross_right right left vss vss sg13_lv_nmos w=2.1u l=0.4u ng=14 as=0.444p ad=0.399p ps=8.32u pd=7.42u $ matches xcross_left
+xdiode_left left left vss vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ two minimum fingers in strong inversion, 0.2 um long for less capacitance and delay on the latch nodes at a wider window spread
+xdiode_right right right vss vss sg13_lv_nmos w=0.3u l=0.2u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u $ matches xdiode_left
+xcross_left left right vss vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u $ k = 8 in 16 fingers of the diode's size, to hold the window that the wider pair would narrow
+xcross_right right left vss vss sg13_lv_nmos w=2.4u l=0.2u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u $ matches xcross_left
 
 * Read the latch with small gates
 xread_left mirror left otail vdd sg13_lv_pmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ near-minimum gate, under 0.3 fF on the latch node

@@ -1038,7 +1038,11 @@ def draw_mirrors(layout):
 
 # Fingers in each cross-coupled unit. Each load is two such units against a diode
 # of two single-finger units, so this is k.
-LATCH_FINGERS = 7
+LATCH_FINGERS = 8
+LATCH_LENGTH = 0.2
+
+# Finger width of the input pair, each side two units of two fingers
+PAIR_FINGER = 4.0
 
 # Half of the latch row, from its end to the middle: name, drain, gate, fingers
 LATCH_HALF = [("xdiode_left", "left", "left", 1), ("xcross_left", "left", "right", LATCH_FINGERS),
@@ -1062,16 +1066,17 @@ def latch_row(block, middle, y, ring_y, tracks):
     nodes never run side by side. Returns the x of every tap on each track.
     """
     units = LATCH_HALF + LATCH_HALF[::-1]
-    length = 2 * 1.14 + sum(0.3 + 0.84 * fingers for *_, fingers in units) + (len(units) + 1) * 0.3
-    dummy_left = block.mos("dummy_latch_left", "nmos", 0.15, 0.4, snap(middle - length / 2), y)
+    pitch = LATCH_LENGTH + 0.44
+    length = 2 * (0.3 + pitch) + sum(0.3 + pitch * fingers for *_, fingers in units) + (len(units) + 1) * 0.3
+    dummy_left = block.mos("dummy_latch_left", "nmos", 0.15, LATCH_LENGTH, snap(middle - length / 2), y)
     above = (y + 0.37, y + 0.74, y + 0.59)
     below = (y - 0.44, y - 0.07, tracks["left"])
     taps = {"left": [], "right": []}
     previous = dummy_left
     for index, (name, drain, gate, fingers) in enumerate(units):
         mirrored = index >= len(LATCH_HALF)
-        device = block.mos(f"{name}_{'b' if mirrored else 'a'}", "nmos", 0.15 * fingers, 0.4, after(previous, 0.3),
-                           y, ng=fingers)
+        device = block.mos(f"{name}_{'b' if mirrored else 'a'}", "nmos", 0.15 * fingers, LATCH_LENGTH,
+                           after(previous, 0.3), y, ng=fingers)
         previous = device
 
         # A mirrored unit swaps source and drain, so the row reads the same from either end
@@ -1103,7 +1108,7 @@ def latch_row(block, middle, y, ring_y, tracks):
             block.vwire("Metal1", x, contact_y, tracks[gate])
             block.via("Metal1", "Metal2", x, tracks[gate])
         taps[gate].append(x)
-    dummy_right = block.mos("dummy_latch_right", "nmos", 0.15, 0.4, after(previous, 0.3), y)
+    dummy_right = block.mos("dummy_latch_right", "nmos", 0.15, LATCH_LENGTH, after(previous, 0.3), y)
     for dummy in (dummy_left, dummy_right):
         block.tie_dummy(dummy, ring_y, above[2])
     assert abs(dummy_left.active[0] + dummy_right.active[2] - 2 * middle) < 0.02, "latch row off centre"
@@ -1142,7 +1147,6 @@ def tail_row(block, row, rail, left, riser, strap, end):
 def draw_comparator(layout):
     block = Block(layout, "comparator")
     width = 42.0
-    height = 63.4
     middle = 19.13
     ring_y = 0.25
     strap = 1.0
@@ -1234,12 +1238,12 @@ def draw_comparator(layout):
     pair_y = 5.3
     lines = {"vthr": 3.85, "node": 4.3}
     pair_bar = pair_y - 0.54
-    pair_dummy_left = block.mos("dummy_pair_left", "pmos", 3.0, 0.2, middle - 4.55, pair_y)
+    pair_dummy_left = block.mos("dummy_pair_left", "pmos", PAIR_FINGER, 0.2, middle - 4.55, pair_y)
     previous = pair_dummy_left
     spans = {}
     pair = []
     for name, drain, gate_net in PAIR:
-        device = block.mos(name, "pmos", 6.0, 0.2, after(previous, 0.3), pair_y, ng=2)
+        device = block.mos(name, "pmos", 2 * PAIR_FINGER, 0.2, after(previous, 0.3), pair_y, ng=2)
         previous = device
         pair.append(device)
         for gate in device.gates:
@@ -1256,7 +1260,7 @@ def draw_comparator(layout):
         block.via("Metal1", "Metal3", x, pair_y + 0.25)
         block.vwire("Metal3", x, tracks[drain], pair_y + 0.25)
         block.via("Metal2", "Metal3", x, tracks[drain])
-    pair_dummy_right = block.mos("dummy_pair_right", "pmos", 3.0, 0.2, after(previous, 0.3), pair_y)
+    pair_dummy_right = block.mos("dummy_pair_right", "pmos", PAIR_FINGER, 0.2, after(previous, 0.3), pair_y)
 
     # Inputs run under the pair only, and leave on Metal3 beside the tail well
     exits = {"vthr": (pair_dummy_left.active[0] - 0.6, 6.2), "node": (pair_dummy_left.active[0] - 1.1, 7.2)}
@@ -1267,25 +1271,26 @@ def draw_comparator(layout):
         block.via("Metal2", "Metal3", ex, ey)
         block.hwire("Metal2", 0, ex + 0.145, ey)
 
-    # Tail rail and the pair's own well
-    tail_bottom = pair_y + 3.6
-    tail_rail = tail_bottom + 0.5
+    # Tail rail over the pair, and the pair's own well tie over the rail
+    tail_rail = snap(pair_y + PAIR_FINGER + 0.5)
+    well_tie = tail_rail + 0.6
     pair_left, pair_right = pair_dummy_left.active[0] - 0.2, pair_dummy_right.active[2] + 0.2
-    block.ntap(pair_left, tail_bottom, pair_right - pair_left, 1.0)
-    block.hwire("Metal1", pair_left, pair_right, tail_rail, 0.8)
+    block.ntap(pair_left, well_tie, pair_right - pair_left, 1.0)
+    block.hwire("Metal1", pair_left, pair_right, tail_rail, 0.5)
     for device in pair:
         for strip in (0, 2):
             block.vwire("Metal1", device.centre(strip), device.strip(strip)[1], tail_rail)
     for dummy in (pair_dummy_left, pair_dummy_right):
         block.tie_dummy(dummy, tail_rail, pair_bar)
-    tail_well = (pair_left - 1.1, pair_y - 0.31, pair_right + 1.1, tail_bottom + 1.3)
+    tail_well = (pair_left - 1.1, pair_y - 0.31, pair_right + 1.1, well_tie + 1.3)
     block.rect("NWell", *tail_well)
     assert tail_well[2] + 1.8 <= arm, "vdd arm too close to the tail well"
 
-    # Tail mirror rows. The first rail keeps the buried layer spacing to the tail tie.
-    row_base = 13.6
+    # Tail mirror rows. The first rail keeps the buried layer spacing to the pair's well tie.
+    row_base = snap(well_tie + 4.7)
     pitch = 8.2
     rows = 6
+    height = snap(row_base + 49.8)
     riser = {"icomp": 41.0, "tail": middle}
     bars = []
     for row in range(rows):
@@ -1295,6 +1300,13 @@ def draw_comparator(layout):
     first_rail = row_base + 0.5
     block.vwire("Metal3", riser["tail"], tail_rail, row_tracks["tail"])
     block.via("Metal1", "Metal3", riser["tail"], tail_rail)
+
+    # Pair's well tie up to the first row's icomp bar, between two of its gate contacts
+    tail_first = block.devices["xtail_0_a"]
+    well_x = min((tail_first.centre(strip) for strip in range(0, 11, 2)), key=lambda x: abs(x - pair_left - 0.5))
+    block.via("Metal1", "Metal3", well_x, well_tie + 0.5)
+    block.vwire("Metal3", well_x, well_tie + 0.5, bars[0])
+    block.via("Metal2", "Metal3", well_x, bars[0])
 
     # Output tail source: sources up to the first rail, drains down to otail
     for strip in range(6):
