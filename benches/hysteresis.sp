@@ -17,15 +17,13 @@ vthreshold threshold 0 {vthr}
 rthreshold threshold vthr 10k
 cthreshold vthr 0 1p
 
-* Comparator biased by the real mirrors, loaded by the real buffer
-xmirrors vdd 0 ibias trim5 trim4 trim3 trim2 trim1 trim0 sense sense icomp isrc isnk ipark mirrors
+* Comparator biased by the mirrors' own icomp copy, loaded by the real buffer.
+* The rest of the mirrors only loads the supply here, and it would take more
+* than half of each run's time.
+XNin ibias ibias 0 0 sg13_lv_nmos w=2.5u l=8u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
+XNcomp icomp ibias 0 0 sg13_lv_nmos w=2.5u l=8u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
 xdut vdd 0 node vthr icomp trip comparator
 xload vdd 0 trip chg chg_b osc buffer
-
-* Park the mirror outputs where the steering holds them
-vsource isrc 0 0.57
-vsink isnk 0 0.4
-vpark ipark 0 0.65
 
 * Drive the node along a path of four straight legs
 * One DC sweep of the step count walks the node from its start through the
