@@ -3,8 +3,8 @@
 .subckt comparator vdd vss node vthr icomp out
 
 * Mirror icomp into the tails
-xbias icomp icomp vdd vdd sg13_lv_pmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 12 units of 5u/1u take the 5 uA, weak inversion keeps Vdsat low
-xtail tail icomp vdd vdd sg13_lv_pmos w=600u l=1u ng=120 as=115.5p ad=114p ps=656.2u pd=645.6u $ 120 units for 50 uA, load mismatch falls as 1/sqrt(I) and the latch speeds up with it
+xbias icomp icomp vdd vdd sg13_lv_pmos w=60u l=1u ng=6 as=10.6p ad=11.4p ps=62.1u pd=62.3u $ six 10u/1u fingers take the 5 uA, weak inversion keeps Vdsat low
+xtail tail icomp vdd vdd sg13_lv_pmos w=600u l=1u ng=60 as=117p ad=114p ps=643.4u pd=622.8u $ 60 fingers of 10u for 50 uA, load mismatch falls as 1/sqrt(I) and the latch speeds up with it
 xtail_out otail icomp vdd vdd sg13_lv_pmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 5 units, 2 uA bounds the output stage current in both states
 
 * Compare node against vthr

@@ -1169,17 +1169,23 @@ def latch_row(block, middle, y, ring_y, tracks):
     return taps
 
 
+# Width of every tail and bias finger. Wide fingers keep the tail to 60
+# transistors, since every finger is a transistor of its own in the extracted
+# netlist and each one costs simulation time.
+TAIL_FINGER = 10.0
+
+
 def tail_row(block, row, rail, left, riser, strap, end):
     """Tail and bias fingers on one icomp bar: dummy, 10 tail, 2 bias, 10 tail, dummy."""
     active = rail + 1.9
-    dummy_left = block.mos(f"dummy_tail_{row}_left", "pmos", 5.0, 1.0, left, active)
-    tail_a = block.mos(f"xtail_{row}_a", "pmos", 50.0, 1.0, after(dummy_left, 0.3), active, ng=10)
-    bias = block.mos(f"xbias_{row}", "pmos", 10.0, 1.0, after(tail_a, 0.3), active, ng=2)
-    tail_b = block.mos(f"xtail_{row}_b", "pmos", 50.0, 1.0, after(bias, 0.3), active, ng=10)
-    dummy_right = block.mos(f"dummy_tail_{row}_right", "pmos", 5.0, 1.0, after(tail_b, 0.3), active)
+    dummy_left = block.mos(f"dummy_tail_{row}_left", "pmos", TAIL_FINGER, 1.0, left, active)
+    tail_a = block.mos(f"xtail_{row}_a", "pmos", 10 * TAIL_FINGER, 1.0, after(dummy_left, 0.3), active, ng=10)
+    bias = block.mos(f"xbias_{row}", "pmos", 2 * TAIL_FINGER, 1.0, after(tail_a, 0.3), active, ng=2)
+    tail_b = block.mos(f"xtail_{row}_b", "pmos", 10 * TAIL_FINGER, 1.0, after(bias, 0.3), active, ng=10)
+    dummy_right = block.mos(f"dummy_tail_{row}_right", "pmos", TAIL_FINGER, 1.0, after(tail_b, 0.3), active)
     for dummy in (dummy_left, dummy_right):
-        block.tie_dummy(dummy, rail + 0.5, active + 5.4)
-    tracks = {"tail": active + 5.6, "icomp": active + 6.04}
+        block.tie_dummy(dummy, rail + 0.5, active + TAIL_FINGER + 0.4)
+    tracks = {"tail": active + TAIL_FINGER + 0.6, "icomp": active + TAIL_FINGER + 1.04}
     spans, bar_y = bar_row(block, [(tail_a, "tail"), (bias, "icomp"), (tail_b, "tail")], rail + 0.5, active, tracks,
                            diodes=("icomp",))
 
@@ -1342,9 +1348,9 @@ def draw_comparator(layout):
 
     # Tail mirror rows. The first rail keeps the buried layer spacing to the pair's well tie.
     row_base = snap(well_tie + 4.7)
-    pitch = 8.2
-    rows = 6
-    height = snap(row_base + 49.8)
+    pitch = TAIL_FINGER + 3.2
+    rows = 3
+    height = snap(row_base + rows * pitch + 0.6)
     riser = {"icomp": 41.0, "tail": middle}
     bars = []
     for row in range(rows):
