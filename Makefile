@@ -10,7 +10,7 @@ RTL := rtl/pewcap_cal.sv rtl/pewcap_measure.sv rtl/pewcap_logic.sv rtl/pewcap_ca
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
-.PHONY: all cosim layout rules plots extracted lint unit logic flow model-runs records datasheet-plots run crossings signoff test clean
+.PHONY: all cosim layout rules plots extracted lint unit logic flow model-runs records budget datasheet-plots run crossings signoff test clean
 
 all: cosim layout
 
@@ -76,6 +76,11 @@ records:
 	$(PYTHON) model/records.py calibration --trace tt_1p20V_27C $(CORNER_PARAMETERS)
 	$(PYTHON) model/records.py temperature $(TEMPERATURE_PARAMETERS)
 	$(PYTHON) model/records.py hysteresis $(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner):$(corner))
+
+# Split the model's 11-point bow at ss and ff into the ladder, the reversal
+# charge and the comparator delay, from the model bench's runs
+budget:
+	$(PYTHON) model/budget.py $(foreach corner,ss_1p08V_m20C ff_1p32V_85C,$(MODEL_RUNS)/$(corner)/model_parameters.txt:$(corner))
 
 # Install matplotlib on its own, since the machine has none
 $(VENV)/matplotlib.stamp:
