@@ -62,7 +62,9 @@ save v(trip) v(vdd)
 * datasheet's hysteresis loop
 * The coarse sweeps bracket the trips. At 0.1 V/us every 10 uV of threshold
 * error is 0.1 ns of delay, so each trip is then found again in 10 uV steps
-* over 2 mV around it, reached in 5 mV steps from outside the window.
+* over 2 mV around it, reached in 1 mV steps from outside the window. In 5 mV
+* steps the latch of the re-sized comparator jumped state inside the window at
+* ss, -20 C.
 * Scalars travel between plots as variables.
 set wr_singlescale
 set wr_vecnames
@@ -79,7 +81,7 @@ set coarse_lower = "$&coarse_lower"
 
 let outside = $coarse_lower - 20m
 let near = $coarse_upper - 1m
-let steps = ceil((near - outside) / 5m)
+let steps = ceil((near - outside) / 1m)
 alterparam grid_on = 1
 alterparam grid_outside = $&outside
 alterparam grid_near = $&near
@@ -94,7 +96,7 @@ meas dc upper find v(ramp) when v(trip)=$&half rise=1
 set upper = "$&upper"
 let outside = $coarse_upper + 20m
 let near = $coarse_lower + 1m
-let steps = ceil((outside - near) / 5m)
+let steps = ceil((outside - near) / 1m)
 alterparam grid_outside = $&outside
 alterparam grid_near = $&near
 alterparam grid_steps = $&steps

@@ -236,3 +236,67 @@ Edge searches that started on an edge
 -------------------------------------
 
 The first runs of the one-transient linearity bench read half periods. Each plate step is clocked by a rising edge of osc, and the search for the next rising edge started at the step, on that very edge. ngspice's measure then returned crossings in both directions, falling ones included, and at ss with code 49 two crossings 0.4 ns apart. Each search for a falling edge now starts 10 ns after the rising edge before it, and each search for a rising edge 10 ns after the falling edge, and the bench finds every edge of a period.
+
+The sign-off ran for two hours
+------------------------------
+
+At the last release CI took 87 minutes, and `signoff run signoff/pewcap.toml` alone took 87 minutes for its rows and 30 more for its two faults on an idle 8-core machine. The long runs were the model bench (44 minutes of wall time a corner, with its delay table, reversal table, node deck and transistor oscillator side by side), the linearity bench (34 to 39 minutes a corner, eleven transients from power-up), and the calibration bench (12.5 to 14.6 minutes a run, eight runs). The hysteresis bench ran 330 times: 150 in pewcap.toml, 90 in comparator.toml and 90 more for the fault equal_loads.
+
+Each bench was measured again in CPU time, one run at one corner, and cut to what its figures need. No row, corner or sample was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 20 20 28
+
+   * - Bench
+     - Runs in CI
+     - CPU seconds a run, before
+     - After
+     - Change
+   * - model
+     - 3, and 3 for the fault swapped_select
+     - 4120 (ff)
+     - 1292 (ff)
+     - one transient for both transistor periods, from a settled bias; fine DC steps only within 2 mV of each trip; node currents at code 32 alone (all 64 codes for the records); the delay deck biased by the mirrors' icomp copy alone
+   * - linearity
+     - 4
+     - 2330 (ff)
+     - 1036 (ff)
+     - one transient with plates opened by the oscillator's own edges
+   * - calibration
+     - 8
+     - 811 (tt)
+     - 586 (tt)
+     - the run ends four periods after cal_done, once the calibrated period is read
+   * - hysteresis
+     - 330
+     - 18.8 (ss)
+     - 5.5 (ss)
+     - a coarse sweep, then 0.25 mV steps across each trip from below the window; the comparator biased by the mirrors' icomp copy alone
+   * - trim
+     - 30
+     - 62.9 (tt)
+     - 3.3 (tt)
+     - one DC sweep through the 64 codes
+   * - startup
+     - 3
+     - 102.4 (tt)
+     - 46.7 (tt)
+     - the run stops at the third rising edge
+   * - power
+     - 1
+     - 101.4 (tt)
+     - 108.9 (tt)
+     - read once two successive averages agree within 0.01 %
+   * - noise
+     - 3
+     - 19.8 (tt)
+     - 9.3 (tt)
+     - window sweeps in 2 mV steps
+   * - stability
+     - 3
+     - 2.5 (tt)
+     - 2.0 (tt)
+     - loop gain to 1 GHz at 20 points a decade
+
+Every transistor of the extracted netlist costs time at every step of every transient. Two drawings were changed for that reason alone: the comparator's tail and its bias mirror are drawn in 10 um fingers (60 and 6 of them, from 120 and 12 of 5 um), which takes the extracted comparator from 203 to 131 transistors with the same window (180.25 mV, tail margin 60.0 mV at ss, nominal, signoff sim of the hysteresis bench). The 48 reference units added for the settling were also drawn once as three wide fingers, which took the extracted mirrors from 388 to 335 transistors, but a wide finger carries less current per micrometre than the 0.5 um unit (0.78, 0.84 and 0.75 times at tt, ss and ff, at the same bias), so the nominal current at code 32 moved by -4.5 % at ss and +6.1 % at ff against tt (DC operating points, extracted mirrors). A ratio that follows the corner is no mirror, so the reference keeps its 0.5 um units. The configurations run side by side (tools/signoff_all.sh).
