@@ -258,24 +258,17 @@ def selector_control(upper, lower):
     return control + [".endc"]
 
 
-def window_control():
-    """A coarse sweep each way, where the current reverses at each threshold."""
-    return [".control", "set num_threads=1", "save i(vnode)", "alterparam code = 32", "reset",
-            "dc vnode 0.15 0.7 1m", "meas dc upper when i(vnode)=0 fall=1",
-            "dc vnode 0.7 0.15 -1m", "meas dc lower when i(vnode)=0 rise=1", ".endc"]
-
-
 def characterise(pool, folder, header, netlist):
     """Block simulations that set the model's parameters."""
     parameters = {}
 
-    # Find the window that the node sweeps must reach, then take the
-    # thresholds and delay against slope from the comparator with its load
-    window = pool.submit(run_spice, write_deck(folder, "window", flatten(ROOT / "model/node.sp"), window_control(),
-                                               header, netlist)).result()
-    upper, lower = figure(window, "upper"), figure(window, "lower")
-    delay_job = pool.submit(run_spice, write_deck(folder, "delay", flatten(ROOT / "benches/delay.sp"), [],
-                                                  header, netlist))
+    # Take the thresholds and the delay against slope from the comparator with
+    # its load first, since the node decks sweep and ramp around those
+    # thresholds. A DC sweep of the whole core down from above the window
+    # lost the comparator's state at ss, -20 C with the pair's well on icomp.
+    delay = pool.submit(run_spice, write_deck(folder, "delay", flatten(ROOT / "benches/delay.sp"), [],
+                                              header, netlist)).result()
+    upper, lower = figure(delay, "upper_mv") / 1000, figure(delay, "lower_mv") / 1000
 
     # Node currents and capacitance, reversals, and selector resistance
     node_job = pool.submit(run_spice, write_deck(folder, "node", flatten(ROOT / "model/node.sp"),
@@ -284,7 +277,7 @@ def characterise(pool, folder, header, netlist):
                                                      reversal_control(upper, lower), header, netlist))
     selector_job = pool.submit(run_spice, write_deck(folder, "selector", flatten(ROOT / "model/selector.sp"),
                                                      selector_control(upper, lower), header, netlist))
-    delay, node, selector = delay_job.result(), node_job.result(), selector_job.result()
+    node, selector = node_job.result(), selector_job.result()
     reversal_job.result()
 
     parameters["upper_volt"] = figure(delay, "upper_mv") / 1000

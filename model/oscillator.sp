@@ -11,9 +11,9 @@ vdd vdd 0 pwl 0 0 1u {vdd}
 * Every bias line is within 1 uV of its final value 2 us after power-up
 * (benches/settling.sp, extracted mirrors, tt and ss). The reference is read
 * from settle_time on, and switch_time leaves room for seven reference edges of
-* up to 570 ns. A maximum step of 1 ns moved the periods by up to 0.04 %,
-* well inside the 1 % that the model rows allow.
-.param settle_time=2.5u switch_time=6.5u stop_time=20u max_step=1n
+* up to 570 ns. A maximum step of 1 ns moved the periods by up to 0.04 % and
+* left about 0.01 % of edge noise, as much as a settled reading may change.
+.param settle_time=2.5u switch_time=6.5u stop_time=20u max_step=0.5n
 vcode5 code5_source 0 {vdd}
 vcode4 code4_source 0 0
 vcode3 code3_source 0 0
