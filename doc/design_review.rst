@@ -161,4 +161,27 @@ The shortest benches were run once at the crossings that the ranges allow, outsi
    * - ss, 85 C, 1.08 V, cap_cmim at wcs
      - Untrimmed 444.5 ns, code 42, 400.44 ns after 17.95 us, sensor 924.3 ns at 12 pF (calibration). This run sets the code of the nonlinearity_hot_code row, which holds code 49, above what calibration chose here in every run (47 on the first schematic).
 
-The residual of the line fit has the same shape at every corner and code. On the schematic it read about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF, and its size barely changed with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current. On the extracted core at code 32 it reads -0.70, +0.53 (7 pF) and -0.66 ns at tt and -1.35, +0.48 (6 pF) and -0.66 ns at ff (signoff sim linearity), and at the code-63 crossing -0.80, +0.56 (5 pF) and -0.65 ns. At ff the 2 pF point stands out: the step from 2 to 3 pF is 60.45 ns against 59.11 ns for the next, where tt reads 63.77 and 63.69 ns. That point sets the ff figure of 0.229 %, and its cause is not traced yet.
+The residual of the line fit has the same shape at every corner and code. On the schematic it read about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF, and its size barely changed with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current. On the extracted core at code 32 it reads -0.70, +0.53 (7 pF) and -0.66 ns at tt and -1.35, +0.48 (6 pF) and -0.66 ns at ff (signoff sim linearity), and at the code-63 crossing -0.80, +0.56 (5 pF) and -0.65 ns. At ff the 2 pF point stands out: the step from 2 to 3 pF is 60.45 ns against 59.11 ns for the next, where tt reads 63.77 and 63.69 ns. That point set the ff figure of 0.229 %. It was the early reading: the 2 pF period was read while the bias still settled, 0.43 % long at ff (finding 17 below).
+
+Review of the whole specification built
+---------------------------------------
+
+With every row of the specification built and the four core blocks drawn, the linearity bench, the supply bench and the comparator's headroom were read again on the extracted core. Both cases below were repaired and rerun on the extracted core ("signoff sim" as above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The linearity bench read the small capacitances before the bias had settled. The bias settled with a time constant near 0.33 us, the 2 pF period read 0.43 to 0.49 % long, and read settled the nonlinearity failed at ff (0.263 %) and at the hot code (0.272 %).
+     - serious
+     - The array reference runs at 4.16 uA over 64 units, so every bias line is within 1 uV of its final value 2 us after power-up. The linearity bench settles once and opens one 1 pF plate every four periods, dropping two periods and reading two after each step, and the model bench reads its transistor periods in one settled transient. The comparator was re-sized to cut its delay against slope (doc/notes.rst).
+     - The settling bench (benches/settling.sp), which prints each bias line's distance from its final value at 2 and 3 us. The linearity bench prints the difference between the two periods read at each point (settle_change_pct); the model bench prints settle_reference_pct and settle_12p_pct. The rows nonlinearity and nonlinearity_hot_code on the extracted core: 0.220, 0.232 and 0.225 % at tt, ss and ff, met, and 0.267 % at the hot code, which misses and stays in signoff/pending with three recorded attempts.
+   * - The comparator tail sat at the edge of saturation at the upper trip at ss, -20 C, 1.08 V (93 mV across it against a saturation voltage of 96 mV), and the period followed the supply by 14.8 ns/V at ss, against 2.9 and 3.6 ns/V at tt and ff, read settled.
+     - minor, a margin
+     - The input pair's well is tied to icomp, which lowers the pair's threshold and lifts the tail's source.
+     - The hysteresis bench prints tail_vdsat_mv, from the model's saturation voltage on a copy of the tail, and tail_margin_mv at the upper trip: 55.6 to 66.0 mV over 30 samples at ss, -20 C, 1.08 V (comparator sign-off). The supply bench reads every period once two successive averages agree within 0.01 % and prints the coefficient at each corner: -12.8, -7.5 and -9.3 ns/V at tt, ss and ff (signoff sim of the supply bench), so ss now lies with the others. The well on icomp moves the pair's threshold with vdd, so tt and ff now follow the supply more than the 2.9 and 3.6 ns/V read settled before; signoff/pending keeps that as an open item.
+

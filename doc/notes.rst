@@ -300,3 +300,27 @@ Each bench was measured again in CPU time, one run at one corner, and cut to wha
      - loop gain to 1 GHz at 20 points a decade
 
 Every transistor of the extracted netlist costs time at every step of every transient. Two drawings were changed for that reason alone: the comparator's tail and its bias mirror are drawn in 10 um fingers (60 and 6 of them, from 120 and 12 of 5 um), which takes the extracted comparator from 203 to 131 transistors with the same window (180.25 mV, tail margin 60.0 mV at ss, nominal, signoff sim of the hysteresis bench). The 48 reference units added for the settling were also drawn once as three wide fingers, which took the extracted mirrors from 388 to 335 transistors, but a wide finger carries less current per micrometre than the 0.5 um unit (0.78, 0.84 and 0.75 times at tt, ss and ff, at the same bias), so the nominal current at code 32 moved by -4.5 % at ss and +6.1 % at ff against tt (DC operating points, extracted mirrors). A ratio that follows the corner is no mirror, so the reference keeps its 0.5 um units. The configurations run side by side (tools/signoff_all.sh).
+
+Nonlinearity missed at the hot code once read settled
+-----------------------------------------------------
+
+Read settled on the extracted core, the nonlinearity was 0.229 % of span at ss, 0.260 % at ff and 0.271 % at ss with code 49, against the 0.25 % limit (signoff sim of the linearity bench). The residual is a concave bow, below the line at both ends. The model splits it into three parts of similar size (make budget, ff, first comparator): the ladder of the sensor's 1 kOhm series resistance against the pin and node capacitance, -0.76 ns, which the specification fixes; the charge that each reversal moves, -0.47 ns; and the comparator's delay against the node's slope, -0.63 ns. Only the last two belong to the design. Three attempts were made on the comparator's delay.
+
+The first was the second cut of the comparator, made for its window (see "Comparator window too wide when slow and hot"). It doubled the latch current and cut the slope-dependent part of the delay (0.1 V/us less 1.5 V/us) by 9 to 15 % on the schematic, but its narrower window also shortened the span, and the hot-code row read 0.233 % against 0.208 % before (schematic, early readings).
+
+The second was a sizing study on the schematic, with the latch wiring of the extracted comparator added as 12 fF on each latch node. The delay is the latch's slow passage through its fold, about 0.2 ns + 5.1 ns x (slope in V/us)^(-1/3) at ff, so it shrinks only as the latch capacitance and current to the 2/3 power. Twice the tail current cut the slope-dependent part (0.4 V/us less 1.3 V/us) by 14 % and three times by 17 %, each well past the power that the window's matching allows. Halving it took minimum-length loads, k = 4, a 6 um input pair and 26 uA more at once, which left the tail 60 mV below saturation at ss and widened the window's sigma from 6.8 to 22.5 mV at tt. Within the window rows and the tail margin, the best cut was 20 to 28 % at ff.
+
+The third was that cut, drawn and signed off: the input pair's well on icomp instead of the tail node, the pair 16 um wide, k = 8 and the latch loads 0.2 um long. On the extracted core the slope-dependent delay (0.4 V/us less 1.3 V/us) fell from 2.19 / 2.28 ns to 1.78 / 1.85 ns at ff and from 1.83 / 1.29 ns to 1.55 / 0.94 ns at ss (rise / fall, the delay deck with slopes of 0.4 and 1.3 V/us). Read settled, the nonlinearity is now 0.220 % at tt, 0.232 % at ss, 0.225 % at ff and 0.267 % at ss with code 49 (signoff sim of the linearity bench, extracted core). The ff row now holds, and the hot-code row still misses by 0.017 %. It stays in signoff/pending with that figure. Cutting the delay further needs a preamplifier before the latch, or hysteresis made outside the latch, so that the latch's fold no longer sets the delay.
+
+The pair's well on icomp also gives the tail its headroom. At the upper trip at ss, -20 C, 1.08 V the threshold-side device carries 7/8 of the 50 uA tail, and with its well on its source it needed a source-gate voltage that left the tail 93 mV against a saturation voltage of 96 mV. With the well on icomp its threshold falls by the forward bias of the well, at most about 0.25 V at ss, -20 C (10 fA of junction current) and 0.14 V at ss, 85 C (57 pA), and the tail keeps 55.6 to 66.0 mV above saturation over 30 samples at ss (comparator sign-off, extracted comparator).
+
+The period followed the supply again once the pair's well moved
+---------------------------------------------------------------
+
+Read settled, the reference period at code 32 moved by 2.9, 14.8 and 3.6 ns/V at tt, ss and ff with the first comparator (supply bench, extracted core, 1.08 to 1.32 V), and the ss figure came from the tail leaving saturation at 1.08 V. With the pair's well on icomp the tail keeps its headroom, and the coefficient reads -12.8, -7.5 and -9.3 ns/V (signoff sim of the supply bench, extracted core; 361.44, 360.29 and 358.37 ns at tt). The well now sits one source-gate voltage below vdd while the pair's source sits one source-gate voltage above vthr, so the well's forward bias, and with it the pair's threshold, follows vdd. That is the likely cause, and no run has isolated it. At ss the coefficient fell by half, but at tt it is four times what it was. A well held at a level that does not follow vdd would remove it; that is not done yet, and the item stays in signoff/pending.
+
+A DC sweep from above the window lost the comparator's state
+-------------------------------------------------------------
+
+With the re-sized comparator, the model bench stopped at ss, -20 C in two places (signoff sim of the model bench). Its window deck swept the whole core down from 0.7 V and never saw the current reverse at the lower threshold, and its delay deck walked the node down towards the lower threshold in 5 mV steps and saw the comparator flip at 364.7 mV against 309.7 mV in 0.5 mV steps. In both, ngspice's operating point inside or above the window settled in the other state of the latch. The delay deck now walks in 1 mV steps, and the model bench takes the window of its node decks from the delay deck's thresholds, so the window deck is gone.
+
