@@ -161,7 +161,7 @@ The shortest benches were run once at the crossings that the ranges allow, outsi
    * - ss, 85 C, 1.08 V, cap_cmim at wcs
      - Untrimmed 444.5 ns, code 42, 400.44 ns after 17.95 us, sensor 924.3 ns at 12 pF (calibration). This run sets the code of the nonlinearity_hot_code row, which holds code 49, above what calibration chose here in every run (47 on the first schematic).
 
-The residual of the line fit has the same shape at every corner and code. On the schematic it read about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF, and its size barely changed with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current. On the extracted core at code 32 it reads -0.70, +0.53 (7 pF) and -0.66 ns at tt and -1.35, +0.48 (6 pF) and -0.66 ns at ff (signoff sim linearity), and at the code-63 crossing -0.80, +0.56 (5 pF) and -0.65 ns. At ff the 2 pF point stands out: the step from 2 to 3 pF is 60.45 ns against 59.11 ns for the next, where tt reads 63.77 and 63.69 ns. That point set the ff figure of 0.229 %. It was the early reading: the 2 pF period was read while the bias still settled, 0.43 % long at ff (finding 17 below).
+The residual of the line fit has the same shape at every corner and code. On the schematic it read about -1.1 ns at 2 pF, +0.6 ns near 6 pF and -0.7 ns at 12 pF, and its size barely changed with the current, so the deviation in percent grows as the span shrinks at high codes. That is the signature of the sensor's series resistance and of the comparator delay against slope, which do not scale with the current. On the extracted core at code 32 it reads -0.70, +0.53 (7 pF) and -0.66 ns at tt and -1.35, +0.48 (6 pF) and -0.66 ns at ff (signoff sim linearity), and at the code-63 crossing -0.80, +0.56 (5 pF) and -0.65 ns. At ff the 2 pF point stands out: the step from 2 to 3 pF is 60.45 ns against 59.11 ns for the next, where tt reads 63.77 and 63.69 ns. That point set the ff figure of 0.229 %. It was the early reading: the 2 pF period was read while the bias still settled, 0.43 % long at ff (see "Review of the whole specification built" below).
 
 Review of the whole specification built
 ---------------------------------------
