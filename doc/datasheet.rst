@@ -108,18 +108,18 @@ Electrical characteristics
      - yes
      - yes
      - extracted, signoff sim linearity
-   * - Nonlinearity, 11 points from 2 to 12 pF
+   * - Nonlinearity, 11 points from 2 to 12 pF, read settled
      - code 32
      - at most 0.25 % of span
-     - 0.110 %
-     - 0.125 %
-     - 0.229 %
+     - 0.220 %
+     - 0.232 %
+     - 0.225 %
      - extracted, signoff sim linearity
-   * - Nonlinearity, 11 points, at the code of a hot calibration
+   * - Nonlinearity, 11 points, at the code of a hot calibration, read settled (not met, listed in signoff/pending)
      - code 49
      - at most 0.25 % of span
      -
-     - 0.190 %
+     - 0.267 %
      -
      - extracted, signoff sim linearity --at code=49
    * - Nonlinearity, 101 points from 2 to 12 pF
@@ -164,13 +164,6 @@ Electrical characteristics
      - 17.30 us
      - 16.47 us
      - extracted with the logic, signoff sim calibration
-   * - Sensor period after calibration
-     - 12 pF
-     -
-     - 1024.8 ns
-     - 931.3 ns
-     - 1126.5 ns
-     - extracted with the logic, signoff sim calibration
    * - Hysteresis window, 30 mismatch samples
      -
      - 150 to 260 mV
@@ -206,12 +199,12 @@ Electrical characteristics
      - 68.8 degrees
      - 71.5 degrees
      - extracted, signoff sim stability
-   * - Reference period against supply, 1.08 to 1.32 V
+   * - Reference period against supply, 1.08 to 1.32 V, read settled
      - code 32
      -
-     - 4.6 ns/V
-     - 15.9 ns/V
-     - 6.3 ns/V
+     - -12.8 ns/V
+     - -7.5 ns/V
+     - -9.3 ns/V
      - extracted, signoff sim supply
    * - Model against transistors, reference
      - code 32
@@ -265,6 +258,13 @@ Electrical characteristics
 
 The noise figure is an estimate from .noise on the linearised oscillator: ngspice has no periodic noise analysis and its devices are silent in a transient, so the clocked circuit's noise cannot be simulated directly.
 
+Settling after power-up
+-----------------------
+
+The trim array's reference runs at 4.16 uA over 64 units, so every bias line of the mirrors is within 1 uV of its final value 2 us after the supply ramp starts at tt, ss and ff (benches/settling.sp, `tools/run_bench.sh --extracted settling`, extracted mirrors). The linearity bench waits 2.5 us before its first step, and the model bench reads its transistor periods from 2.5 us.
+
+The comparator's input pair has its n-well tied to icomp rather than to its source, which keeps the tail at least 55.6 mV above its saturation voltage at ss, -20 C, 1.08 V over 30 samples (comparator sign-off). The well's junction to the pair's source is forward-biased by at most about 0.25 V at ss, -20 C and 0.14 V at ss, 85 C, where it carries 10 fA and 57 pA (schematic, nominal).
+
 Temperature drift
 -----------------
 
@@ -300,7 +300,7 @@ The same model bench simulates the transistor oscillator at code 32 at each temp
 Period against supply
 ---------------------
 
-The discharge switch's park level no longer follows vdd, so the reference period at code 32 moves by 4.6 ns/V at tt, 15.9 ns/V at ss and 6.3 ns/V at ff (signoff sim supply, extracted). At ss, -20 C most of the change lies between 1.08 and 1.2 V, and it has not been traced to a block.
+The discharge switch's park level does not follow vdd. Read settled, the reference period at code 32 is 361.44, 360.29 and 358.37 ns at 1.08, 1.2 and 1.32 V at tt, and moves by -12.8 ns/V at tt, -7.5 ns/V at ss and -9.3 ns/V at ff (signoff sim supply, extracted). The comparator's input pair has its well on icomp, whose forward bias follows vdd, and that is the likely cause; signoff/pending keeps it open. The plot below was made with the earlier comparator (4.6, 15.9 and 6.3 ns/V, read from 2 us) and has not been made again.
 
 .. image:: plots/supply.png
 
@@ -335,8 +335,8 @@ The comparator, the buffer, the steering switches and the mirrors are drawn by l
      - Devices
      - Picture
    * - comparator
-     - 42.06 x 63.46 um
-     - 53
+     - 42.06 x 55.36 um
+     - 38
      - plots/layout_comparator.png
    * - buffer
      - 15.00 x 14.47 um
@@ -347,8 +347,8 @@ The comparator, the buffer, the steering switches and the mirrors are drawn by l
      - 10
      - plots/layout_steering.png
    * - mirrors
-     - 179.16 x 96.06 um
-     - 192
+     - 179.16 x 98.56 um
+     - 207
      - plots/layout_mirrors.png
 
 The logic (pewcap_logic) is hardened by flow/run.sh on the PDK's stock OpenROAD flow with sg13g2_stdcell. Its picture is not part of this datasheet.

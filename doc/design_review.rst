@@ -185,3 +185,39 @@ With every row of the specification built and the four core blocks drawn, the li
      - The input pair's well is tied to icomp, which lowers the pair's threshold and lifts the tail's source.
      - The hysteresis bench prints tail_vdsat_mv, from the model's saturation voltage on a copy of the tail, and tail_margin_mv at the upper trip: 55.6 to 66.0 mV over 30 samples at ss, -20 C, 1.08 V (comparator sign-off). The supply bench reads every period once two successive averages agree within 0.01 % and prints the coefficient at each corner: -12.8, -7.5 and -9.3 ns/V at tt, ss and ff (signoff sim of the supply bench), so ss now lies with the others. The well on icomp moves the pair's threshold with vdd, so tt and ff now follow the supply more than the 2.9 and 3.6 ns/V read settled before; signoff/pending keeps that as an open item.
 
+Linearity budget
+~~~~~~~~~~~~~~~~
+
+The bow is split with the model (`make budget` on the parameters of the model bench at each corner): the model's 11 points at code 32 as they are, with the delay table held at its 0.7 V/us value, and with the reversal-charge table held as well. What is left then is the ladder of the sensor's series resistance and the selector against the pin and node capacitance. Each term is the largest deviation that it adds at any point, in ns, so the terms do not add up exactly. The model's bow is larger than the transistors' (0.251 against 0.232 % at ss, 0.269 against 0.225 % at ff), so the split is an estimate. The measured bow is the largest deviation of the settled transistor points (signoff sim of the linearity bench, extracted core, code 32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Term
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.32 V
+   * - Span, 2 to 12 pF
+     - 562.6 ns
+     - 642.7 ns
+   * - Allowed at 0.25 % / aimed at 0.20 %
+     - 1.41 / 1.13 ns
+     - 1.61 / 1.29 ns
+   * - Ladder of series resistance and selector (model)
+     - -0.75 ns
+     - -0.76 ns
+   * - Charge moved by each reversal, against slope (model)
+     - -0.26 ns
+     - -0.44 ns
+   * - Comparator delay against slope (model)
+     - -0.40 ns
+     - -0.53 ns
+   * - Whole bow (model)
+     - -1.42 ns (0.251 %)
+     - -1.73 ns (0.269 %)
+   * - Measured bow, extracted core
+     - 1.30 ns (0.232 %)
+     - 1.45 ns (0.225 %)
+
+Both corners hold the 0.25 % limit and neither reaches the 0.20 % aim. The hot code (ss, code 49) shrinks the span to 465.3 ns, where the measured bow of 1.24 ns is 0.267 % and misses the limit.
+

@@ -223,14 +223,14 @@ The first period after the supply ramp came out 8 to 18.5 % long, and a 2 pF per
 
 pref leads. It is the gate line of every unit of the trim array, about 200 units of 0.5 by 6 um, several picofarads in all, and only the 1.04 uA reference diode (XPref, 16 units) drives it, first as a slew after the supply ramp and then with the diode's small transconductance. vbn and the sink gate are copies taken from pref, so they follow it. The comparator's icomp comes from the ibias mirror and is within 3 uV by 2 us.
 
-On the schematic, a reference four times as strong removes the tail: XNref widened to four 0.52/8 fingers (4.16 uA), XPref to 64 units and its cascode to 16 um, so that the unit current stays 65 nA. pref is then within 0.1 uV of its final value 2 us after the ramp starts, against 6.3 mV before (settling bench, tt, schematic), for about 3 uA more supply current.
+A reference four times as strong removes the tail: XNref is widened to four 0.52/8 fingers (4.16 uA), XPref to 64 units and its cascode to 16 um, so that the unit current stays 65 nA. On the schematic pref is then within 0.1 uV of its final value 2 us after the ramp starts, against 6.3 mV before (settling bench, tt). The 48 new units are drawn as five rows of 0.5 um unit fingers beside the array, since a mismatch of the reference only scales the nominal current, which calibration trims. On the extracted mirrors every bias line is now within 1 uV by 3 us at tt, ss and ff, pref is 0.3 uV off at 2 us at tt, and isnk is within 0.1 % 0.56 us after the ramp ends, against 2.83 us before (settling bench). The first whole period after reset release reads 369.56 ns at tt, 0.53 % long, against 12.0 % before (signoff sim of the calibration bench, extracted core, no mismatch). The power at typical rose from 102.8 to 106.6 uW (signoff sim of the power bench), and the trim step error still holds at 0.226, 0.243 and 0.212 LSB at tt, ss and ff with 10 samples (mirrors sign-off).
 
 Linearity was read before the bias settled
 ------------------------------------------
 
 The linearity bench ran one transient from power-up for each of the 11 capacitances and averaged three periods from 2 us plus two estimated periods, so the small capacitances were read while the bias still moved (their periods are short, so their windows came earliest). The 2 pF period read 0.43 % long at ff, and the error lifted the low end towards the fitted line. The nonlinearity at ff read 0.229 % of span, and 0.125 % at ss.
 
-The bench now runs one transient per corner. It powers up on 12 pF, waits 5 us, and then opens one of ten 1 pF plates every four periods, counted by XSPICE flip-flops on osc (benches/plate_steps.spice, ideal switches of 1 Ohm on the bench side). After each step it drops two periods, reads two, and prints how far the second read period lies from the first. The largest difference over the 11 points is printed as settle_change_pct. At ss it reads 0.021 % and at the first point 0.003 %; the differences change sign from point to point and do not shrink along the run, so they are the time step's jitter and not settling. Read settled, the nonlinearity at ss reads 0.229 % of span over 572.9 ns and at the hot code (ss, code 49) 0.271 % over 474.0 ns (signoff sim of the linearity bench, extracted core). The old bench took 2330 CPU seconds at ff and the new one 1036 s.
+The bench now runs one transient per corner. It powers up on 12 pF, waits 2.5 us (5 us before the reference below was strengthened), and then opens one of ten 1 pF plates every four periods, counted by XSPICE flip-flops on osc (benches/plate_steps.spice, ideal switches of 1 Ohm on the bench side). After each step it drops two periods, reads two, and prints how far the second read period lies from the first. The largest difference over the 11 points is printed as settle_change_pct. With the first comparator and a 5 us wait it read 0.021 % at ss and 0.003 % at the first point, and with the present core and a 2.5 us wait 0.034 % at ss, at the last point, and 0.005 % at the first. The differences change sign from point to point and do not shrink along the run, so they are the time step's jitter and not settling. Read settled with the first comparator, the nonlinearity at ss read 0.229 % of span over 572.9 ns and at the hot code (ss, code 49) 0.271 % over 474.0 ns (signoff sim of the linearity bench, extracted core). The old bench took 2330 CPU seconds at ff and the new one 1036 s.
 
 Edge searches that started on an edge
 -------------------------------------

@@ -153,6 +153,12 @@ def command_line():
     return " ".join([str(name), *sys.argv[1:]])
 
 
+def shown(path):
+    """A path as the records name it: from the project's root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def digest(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
@@ -161,7 +167,7 @@ def header(title, source, files, notes=()):
     lines = [f"# {title}", f"# source: {source}",
              f"# command: {command_line()}",
              f"# revision: {revision()}"]
-    lines += [f"# parameters: {label} {path} (sha256 {digest(path)})" for path, label in files]
+    lines += [f"# parameters: {label} {shown(path)} (sha256 {digest(path)})" for path, label in files]
     lines += [f"# {note}" for note in notes]
     return lines
 
@@ -427,7 +433,7 @@ def hysteresis(arguments):
         "schematic transistors" if sources == {"schematic"} else "extracted and schematic transistors"
     lines = ["# Pewcap comparator hysteresis record", f"# source: {source}",
              f"# command: {command_line()}", f"# revision: {revision()}"]
-    lines += [f"# run: {label} {folder} (comparator {kind}, benches/delay.sp DC sweeps)"
+    lines += [f"# run: {label} {shown(folder)} (comparator {kind}, benches/delay.sp DC sweeps)"
               for folder, label, kind in folders]
     lines += ["# node_v is the sweep source, which reaches the node through 100 Ohm without DC current.",
               "# Trip points are taken where v(trip) passes half of its swing, on the full sweeps.",

@@ -26,16 +26,16 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | signoff sim linearity |
-| Nonlinearity, 11 points, code 32 | at most 0.25 % of span | 0.110 % | 0.125 % | 0.229 % | signoff sim linearity |
-| Nonlinearity at the hot-calibrated code 49 (own row) | at most 0.25 % of span | | 0.190 % | | signoff sim linearity, --at code=49 |
-| Least voltage across the charge source / discharge sink | | 542 / 277 mV | 377 / 290 mV | 713 / 278 mV | signoff sim linearity |
+| Nonlinearity, 11 points, code 32, read settled | at most 0.25 % of span | 0.220 % | 0.232 % | 0.225 % | signoff sim linearity |
+| Nonlinearity at the hot-calibrated code 49, read settled (own row; missed, in signoff/pending) | at most 0.25 % of span | | 0.267 % | | signoff sim linearity, --at code=49 |
+| Largest difference between the two periods read after each plate step (settling and time-step jitter) | | 0.014 % | 0.034 % | 0.007 % | signoff sim linearity |
+| Least voltage across the charge source / discharge sink | | 542 / 280 mV | 377 / 292 mV | 708 / 271 mV | signoff sim linearity |
 | Start-up, supply at 90 % to the third rising edge | at most 5 us | 1.64 us | 1.70 us | 1.46 us | signoff sim startup |
 | Reference period at code 32 (spread) | reported, 260 to 540 ns | 367.6 ns | 367.1 ns | 315.5 ns | signoff sim calibration |
 | First whole period after reset release, against the settled period at code 32 | | 411.6 ns (12.0 % long) | 397.4 ns (8.2 %) | 373.9 ns (18.5 %) | signoff sim calibration |
 | Reference period after calibration | 392 to 408 ns | 402.4 ns | 402.6 ns | 401.5 ns | signoff sim calibration |
 | Code held after calibration | | 24 | 24 | 12 | signoff sim calibration |
 | Calibration time from reset release | at most 25 us | 17.18 us | 17.30 us | 16.47 us | signoff sim calibration |
-| Sensor period at 12 pF after calibration | | 1024.8 ns | 931.3 ns | 1126.5 ns | signoff sim calibration |
 | Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 399.2 to 400.1 ns (codes 20 to 27) | | | signoff sim calibration |
 | Hysteresis window, 30 mismatch samples | 150 to 260 mV | 188.5 to 217 mV | 168.5 to 197 mV | 181 to 202.5 mV | signoff sim hysteresis |
 | Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 208.5 to 236.5 / 211 to 239 mV | | signoff sim hysteresis |
@@ -43,14 +43,15 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Supply power at code 32, logic excluded | at most 150 uW | 102.4 uW | | | signoff sim power |
 | Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 3.07 fF | | | signoff sim noise |
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.5 / 2.39 MHz | signoff sim stability |
-| Reference period at code 32 against supply, 1.08 to 1.32 V | | 4.6 ns/V | 15.9 ns/V | 6.3 ns/V | signoff sim supply |
-| Comparator delay to chg, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.77 / 4.90 ns | 5.39 / 3.55 ns | 6.48 / 6.33 ns | signoff sim delay |
+| Reference period at code 32 against supply, 1.08 to 1.32 V, read settled (in signoff/pending) | | -12.8 ns/V | -7.5 ns/V | -9.3 ns/V | signoff sim supply |
+| Comparator delay to chg_b, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.42 / 3.90 ns | 4.67 / 2.60 ns | 5.22 / 4.81 ns | signoff sim model (its delay deck) |
 | Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.014 % (368.18 against 368.23 ns) | 0.601 % (369.70 against 367.49 ns) | 0.111 % (315.72 against 316.07 ns) | signoff sim model |
 | Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.029 % (931.15 against 930.88 ns) | 0.115 % (845.33 against 844.36 ns) | 0.015 % (871.05 against 870.92 ns) | signoff sim model |
 | Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
 | Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
-| Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 177 to 216.5 mV over the three corners | | | block sign-off comparator |
-| Trim step error, 10 samples | at most 0.5 LSB | 0.409 LSB | 0.446 LSB | 0.374 LSB | block sign-off mirrors |
+| Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 187.75 to 225.0 mV | 168.25 to 204.25 mV | 195.6 to 232.4 mV | block sign-off comparator |
+| Tail's margin above its saturation voltage at the upper trip, extracted comparator alone, 30 samples | | 192.5 to 201.2 mV | 55.6 to 66.0 mV | 337.1 to 344.8 mV | block sign-off comparator |
+| Trim step error, 10 samples | at most 0.5 LSB | 0.226 LSB | 0.243 LSB | 0.212 LSB | block sign-off mirrors |
 | Skew of chg and chg_b | at most 50 ps | 11.8 ps | 17.5 ps | 11.3 ps | block sign-off buffer |
 | Drop across the on discharge switch at 7.4 uA | at most 40 mV | 2.74 mV | 3.36 mV | 2.77 mV | block sign-off steering |
 
@@ -60,10 +61,10 @@ The drawn blocks, from `make layout` (the pictures are written by `make plots`):
 
 | Block | Size | Devices | Picture |
 |---|---|---|---|
-| comparator | 42.06 x 63.46 um | 53 | doc/plots/layout_comparator.png |
+| comparator | 42.06 x 55.36 um | 38 | doc/plots/layout_comparator.png |
 | buffer | 15.00 x 14.47 um | 14 | doc/plots/layout_buffer.png |
 | steering | 17.24 x 11.67 um | 10 | doc/plots/layout_steering.png |
-| mirrors | 179.16 x 96.06 um | 192 | doc/plots/layout_mirrors.png |
+| mirrors | 179.16 x 98.56 um | 207 | doc/plots/layout_mirrors.png |
 
 Each passes the kit's DRC and LVS in its block sign-off, and `make rules` measures the latch-up tie distance (LU.b) and the wide-metal spacing on each. The comparator's input pair (A B B A) and its latch loads (D C C D D C C D) lie in common centroid with dummies at the row ends; the mirrors interleave the trim array's unit fingers with the fixed part, with dummies at the row ends, and place the sink beside its replica in one orientation. Guard rings surround the comparator and the mirrors.
 
@@ -104,16 +105,17 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 
 | Command | What it does |
 |---|---|
-| `make run` | whole circuit at typical on the schematic: calibration, then a 12 pF sensor, printing untrimmed_ns, cal_time_us, period_ns and sensor_period_ns (about 3 minutes) |
+| `make run` | whole circuit at typical on the schematic: calibration, printing untrimmed_ns, cal_time_us, period_ns and the held code (about 3 minutes) |
 | `make layout` | draws the comparator, buffer, steering switches and mirrors with layout/pewcap_layout.py into build/layout |
 | `make rules` | measures the latch-up tie distance and the wide-metal spacing on each drawn block |
 | `make plots` | writes the layout pictures in doc/plots |
 | `make extracted` | extracts each drawn block with `signoff extract` into build/extracted |
 | `make logic` | the self-checking logic testbench around the real-number model and the reset test, in Icarus Verilog, printing checks, failures and unknown_outputs (under a minute) |
 | `make flow` | hardens pewcap_logic with the PDK's stock OpenROAD flow at the slow and fast corners and prints setup_slack_ns, hold_slack_ns and route_violations (about 3 minutes) |
-| `signoff sim signoff/pewcap.toml model` | the model bench: block simulations for the model's parameters, the model and the transistor oscillator at the reference and at 12 pF, at each corner (about 20 minutes) |
-| `make model-runs` | the model bench at the three corners and at tt at -20 and 85 C, outside CI (about 40 minutes) |
+| `signoff sim signoff/pewcap.toml model` | the model bench: block simulations for the model's parameters at code 32, the model and the transistor oscillator at the reference and at 12 pF, at each corner (about 20 CPU minutes a corner) |
+| `make model-runs` | the model bench with all 64 codes at the three corners and at tt at -20 and 85 C, outside CI |
 | `make records` | the model's long records in doc/records from those runs: linearity over 101 points at each corner, the drift from -20 to 85 C and calibration across the capture range |
+| `make budget` | splits the model's 11-point bow at ss and ff into the series-resistance ladder, the reversal charge and the comparator delay, from the model bench's runs |
 | `make datasheet-plots` | the datasheet's curves in doc/plots, from doc/records |
 | `make test` | builds the logic for d_cosim with Verilator, lints it, runs the unit tests, draws the layout, measures its rules and runs `signoff run` on each configuration in signoff/ |
 | `make crossings` | the shortest benches at the crossings of the ranges on the extracted core, outside CI |
