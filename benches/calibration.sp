@@ -37,29 +37,24 @@ alogic [clock_d reset_d osc_d sense_d] [done_d select_d code5_d code4_d code3_d 
 adrive [select_d code5_d code4_d code3_d code2_d code1_d code0_d done_d] [select_source code5_source code4_source code3_source code2_source code1_source code0_source done] to_drivers
 .model to_drivers dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* Edge levels for the stop conditions
+* Half the supply, for the stop condition
 vhalf half 0 {vdd/2}
-vlow low 0 {vdd/5}
 
 .control
 set num_threads=1
-save v(osc) v(vdd) v(half) v(low) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
+save v(osc) v(vdd) v(half) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
 
-* Run to cal_done, then on to the fourth rising edge of osc after it, which
-* closes the calibrated period. A 1 ns maximum step: with 2 ns the time step
-* collapsed at the logic's edges on the extracted core.
+* Run to cal_done, then 2.2 us on, room for the fourth rising edge of osc
+* after it at periods of up to 440 ns. Counting the edges with stop
+* conditions lost one at tt and ff on the extracted core. A 1 ns maximum
+* step: with 2 ns the time step collapsed at the logic's edges on the
+* extracted core.
 stop when v(done) > v(half)
 tran 1n 36u 0 1n
-let edge = 0
-while edge < 4
-  delete all
-  stop when v(osc) < v(low)
-  resume
-  delete all
-  stop when v(osc) > v(half)
-  resume
-  let edge = edge + 1
-end
+let until = time[length(time) - 1] + 2.2e-6
+delete all
+stop when time > $&until
+resume
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * Reference period at the reset code while the bias settles. The logic waits

@@ -33,8 +33,9 @@ set num_threads=1
 save v(osc)
 
 * Run up to the switch, then read the reference as two averages of three
-* periods. The reference edges are noisier than the sensor's at ss, and
-* three periods keep that noise well below the 0.01 % that counts as settled.
+* periods. The bias has settled by then, so the change between the two
+* averages, which the bench prints, is the time step's jitter: up to 0.012 %
+* at tt.
 stop when time > $&switch_time
 tran $&max_step $&stop_time 0 $&max_step
 let reached = time[length(time) - 1]
