@@ -20,3 +20,14 @@ xdrive2 trim2 code2 vdig 0 sg13g2_buf_1
 xdrive1 trim1 code1 vdig 0 sg13g2_buf_1
 xdrive0 trim0 code0 vdig 0 sg13g2_buf_1
 xdrivesel sel_ref select vdig 0 sg13g2_buf_1
+
+* Wire load on each driver input. Without it the time step collapsed at the
+* code-5 input when the calibration changed the code at ff on the extracted
+* core.
+ccode5 code5 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+cselect select 0 10f

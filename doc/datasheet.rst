@@ -9,7 +9,7 @@ The period follows the ladder of the node (Cint), the selector's resistance Ron,
 
 where dV is the window, I the current, Cb the capacitance behind the selector and td the time from a threshold crossing to the reversal of the current. The real-number model in model/pewcap_model.sv integrates this ladder step by step rather than using the closed form.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
+"CI run" is the clean-clone run of .ci/run on revision 4a12036 (48.8 minutes), in which the calibration bench gave no figure at tt and ff and the model bench stopped at tt after printing its figures; doc/notes.rst has the causes. Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
 
 Pins
 ----
@@ -132,73 +132,73 @@ Electrical characteristics
    * - Reference period before calibration (spread)
      - code 32
      - reported
-     - 367.6 ns
-     - 367.1 ns
-     - 315.5 ns
-     - extracted with the logic, signoff sim calibration
+     - no figure
+     - 360.1 ns
+     - no figure
+     - extracted with the logic, CI run
    * - Reference period after calibration
      -
      - 392 to 408 ns
-     - 402.4 ns
-     - 402.6 ns
-     - 401.5 ns
-     - extracted with the logic, signoff sim calibration
+     - no figure
+     - 399.6 ns
+     - no figure
+     - extracted with the logic, CI run
    * - Reference period after calibration, 5 mismatch samples
      -
      - 392 to 408 ns
-     - 399.2 to 400.1 ns
+     - 400.1 to 402.9 ns
      -
      -
-     - extracted with the logic, signoff sim calibration
+     - extracted with the logic, CI run
    * - Code after calibration
      -
      -
-     - 24
-     - 24
-     - 12
-     - extracted with the logic, signoff sim calibration
+     -
+     - 23
+     -
+     - extracted with the logic, CI run
    * - Calibration time from reset release
      -
      - at most 25 us
-     - 17.18 us
-     - 17.30 us
-     - 16.47 us
-     - extracted with the logic, signoff sim calibration
+     - no figure
+     - 16.66 us
+     - no figure
+     - extracted with the logic, CI run
    * - Hysteresis window, 30 mismatch samples
      -
      - 150 to 260 mV
-     - 188.5 to 217 mV
-     - 168.5 to 197 mV
-     - 181 to 202.5 mV
-     - extracted, signoff sim hysteresis
+     - 187.75 to 225.0 mV
+     - 168.25 to 204.25 mV
+     - 195.6 to 232.4 mV
+     - extracted, CI run
    * - Hysteresis window at ss and 85 C, 30 samples
      - 1.08 V / 1.32 V
      - 150 to 260 mV
      -
-     - 208.5 to 236.5 / 211 to 239 mV
+     - 210.25 to 248.5 / 210.25 to 247.75 mV
      -
-     - extracted, signoff sim hysteresis
+     - extracted, CI run
    * - Start-up, supply at 90 % to the third rising edge
      -
      - at most 5 us
-     - 1.64 us
-     - 1.70 us
-     - 1.46 us
-     - extracted, signoff sim startup
+     - 0.966 us
+     - 0.962 us
+     - 0.922 us
+     - extracted, CI run
    * - Supply power, logic excluded
      - code 32
      - at most 150 uW
-     - 102.4 uW
+     - 107.0 uW
      -
      -
-     - extracted, signoff sim power
+     - extracted, CI run
    * - Phase margin of the sink replica loop
      -
      - at least 60 degrees
      - 70.5 degrees
      - 68.8 degrees
-     - 71.5 degrees
-     - extracted, signoff sim stability
+     - 71.4 degrees
+     - extracted, CI run
    * - Reference period against supply, 1.08 to 1.32 V, read settled
      - code 32
      -
@@ -209,24 +209,24 @@ Electrical characteristics
    * - Model against transistors, reference
      - code 32
      - at most 1 %
-     - 0.014 % (368.18 against 368.23 ns)
-     - 0.601 % (369.70 against 367.49 ns)
-     - 0.111 % (315.72 against 316.07 ns)
-     - model against extracted, signoff sim model
+     - 0.072 % (360.53 against 360.27 ns)
+     - 0.590 % (362.30 against 360.17 ns)
+     - 0.057 % (338.26 against 338.07 ns)
+     - model against extracted, CI run
    * - Model against transistors, 12 pF sensor
      - code 32
      - at most 1 %
-     - 0.029 % (931.15 against 930.88 ns)
-     - 0.115 % (845.33 against 844.36 ns)
-     - 0.015 % (871.05 against 870.92 ns)
-     - model against extracted, signoff sim model
+     - 0.006 % (912.34 against 912.29 ns)
+     - 0.075 % (829.31 against 828.69 ns)
+     - 0.004 % (942.84 against 942.80 ns)
+     - model against extracted, CI run
    * - Capacitance noise at 12 pF over 16 periods (estimate)
      -
      - at most 5 fF rms (stretch)
-     - 3.07 fF
-     -
-     -
-     - extracted, estimate from .noise, signoff sim noise
+     - 2.34 fF
+     - 2.44 fF
+     - 2.25 fF
+     - extracted, estimate from .noise, CI run
    * - Failed checks of the logic testbench (103 checks)
      -
      - 0

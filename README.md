@@ -23,6 +23,8 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
+"CI run" is the clean-clone run of .ci/run on revision 4a12036, which took 2927 s (48.8 minutes) on 8 cores and ended in SIGNOFF FAIL for pewcap.toml: the calibration bench gave no figure at tt and ff ("Timestep too small"), and the model bench stopped at tt on a settling check that the time step's jitter tripped, so the fault swapped_select could not be counted. The four block configurations passed. The benches were changed after that run (doc/notes.rst, "The clean-clone CI run took 49 minutes and failed three runs"), and the whole CI has not been run again, so CI is not yet inside its 30 minutes.
+
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | signoff sim linearity |
@@ -30,23 +32,23 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Nonlinearity at the hot-calibrated code 49, read settled (own row; missed, in signoff/pending) | at most 0.25 % of span | | 0.267 % | | signoff sim linearity, --at code=49 |
 | Largest difference between the two periods read after each plate step (settling and time-step jitter) | | 0.014 % | 0.034 % | 0.007 % | signoff sim linearity |
 | Least voltage across the charge source / discharge sink | | 542 / 280 mV | 377 / 292 mV | 708 / 271 mV | signoff sim linearity |
-| Start-up, supply at 90 % to the third rising edge | at most 5 us | 1.64 us | 1.70 us | 1.46 us | signoff sim startup |
-| Reference period at code 32 (spread) | reported, 260 to 540 ns | 367.6 ns | 367.1 ns | 315.5 ns | signoff sim calibration |
-| First whole period after reset release, against the settled period at code 32 | | 411.6 ns (12.0 % long) | 397.4 ns (8.2 %) | 373.9 ns (18.5 %) | signoff sim calibration |
-| Reference period after calibration | 392 to 408 ns | 402.4 ns | 402.6 ns | 401.5 ns | signoff sim calibration |
-| Code held after calibration | | 24 | 24 | 12 | signoff sim calibration |
-| Calibration time from reset release | at most 25 us | 17.18 us | 17.30 us | 16.47 us | signoff sim calibration |
-| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 399.2 to 400.1 ns (codes 20 to 27) | | | signoff sim calibration |
-| Hysteresis window, 30 mismatch samples | 150 to 260 mV | 188.5 to 217 mV | 168.5 to 197 mV | 181 to 202.5 mV | signoff sim hysteresis |
-| Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 208.5 to 236.5 / 211 to 239 mV | | signoff sim hysteresis |
-| Tail source-drain voltage at the upper trip, 30 samples | | 270 to 284 mV | 87 to 99 mV | 477 to 490 mV | signoff sim hysteresis |
-| Supply power at code 32, logic excluded | at most 150 uW | 102.4 uW | | | signoff sim power |
-| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 3.07 fF | | | signoff sim noise |
-| Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.5 / 2.39 MHz | signoff sim stability |
+| Start-up, supply at 90 % to the third rising edge | at most 5 us | 0.966 us | 0.962 us | 0.922 us | CI run |
+| Reference period at code 32 (spread) | reported, 260 to 540 ns | no figure (the run stopped) | 360.1 ns | no figure (the run stopped) | CI run |
+| First whole period after reset release, against the settled period at code 32 | | 369.56 ns (0.53 % long; signoff sim calibration before the CI run) | 360.69 ns (0.15 %) | no figure | CI run |
+| Reference period after calibration | 392 to 408 ns | no figure ("Timestep too small" at 18.9 us) | 399.6 ns | no figure ("Timestep too small" at 6.95 us) | CI run |
+| Code held after calibration | | | 23 | | CI run |
+| Calibration time from reset release | at most 25 us | no figure | 16.66 us | no figure | CI run |
+| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 400.1 to 402.9 ns (codes 21 to 30) | | | CI run |
+| Hysteresis window, 30 mismatch samples | 150 to 260 mV | 187.75 to 225.0 mV | 168.25 to 204.25 mV | 195.6 to 232.4 mV | CI run |
+| Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 210.25 to 248.5 / 210.25 to 247.75 mV | | CI run |
+| Tail's margin above its saturation voltage at the upper trip, 30 samples | | 192.5 to 201.2 mV | 55.6 to 66.0 mV (48.2 to 59.7 mV at ss, 85 C, 1.08 V) | 337.1 to 344.8 mV | CI run |
+| Supply power at code 32, logic excluded | at most 150 uW | 107.0 uW | | | CI run |
+| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 2.34 fF | 2.44 fF | 2.25 fF | CI run |
+| Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.4 / 2.39 MHz | CI run |
 | Reference period at code 32 against supply, 1.08 to 1.32 V, read settled (in signoff/pending) | | -12.8 ns/V | -7.5 ns/V | -9.3 ns/V | signoff sim supply |
 | Comparator delay to chg_b, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.42 / 3.90 ns | 4.67 / 2.60 ns | 5.22 / 4.81 ns | signoff sim model (its delay deck) |
-| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.014 % (368.18 against 368.23 ns) | 0.601 % (369.70 against 367.49 ns) | 0.111 % (315.72 against 316.07 ns) | signoff sim model |
-| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.029 % (931.15 against 930.88 ns) | 0.115 % (845.33 against 844.36 ns) | 0.015 % (871.05 against 870.92 ns) | signoff sim model |
+| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.072 % (360.53 against 360.27 ns; the run then stopped on its settling check) | 0.590 % (362.30 against 360.17 ns) | 0.057 % (338.26 against 338.07 ns) | CI run |
+| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.006 % (912.34 against 912.29 ns) | 0.075 % (829.31 against 828.69 ns) | 0.004 % (942.84 against 942.80 ns) | CI run |
 | Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
 | Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
 | Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 187.75 to 225.0 mV | 168.25 to 204.25 mV | 195.6 to 232.4 mV | block sign-off comparator |
