@@ -23,7 +23,7 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
-"CI run" is the clean-clone run of .ci/run on revision 4a12036, which took 2927 s (48.8 minutes) on 8 cores and ended in SIGNOFF FAIL for pewcap.toml: the calibration bench gave no figure at tt and ff ("Timestep too small"), and the model bench stopped at tt on a settling check that the time step's jitter tripped, so the fault swapped_select could not be counted. The four block configurations passed. The benches were changed after that run (doc/notes.rst, "The clean-clone CI run took 49 minutes and failed three runs"), and the whole CI has not been run again, so CI is not yet inside its 30 minutes.
+"CI run" is the clean-clone run of .ci/run on revision 4a12036, which took 2927 s (48.8 minutes) on 8 cores and ended in SIGNOFF FAIL for pewcap.toml: the calibration bench gave no figure at tt and ff ("Timestep too small"), and the model bench stopped at tt on a settling check that the time step's jitter tripped, so the fault swapped_select could not be counted. The four block configurations passed. The benches were changed after that run (doc/notes.rst, "The clean-clone CI run took 49 minutes and failed three runs"), and the whole CI has not been run again, so CI is not yet inside its 30 minutes. After it, with 10 fF of wire on each driver input, the calibration bench finished at tt (399.11 ns after 16.57 us, untrimmed 360.2 ns) and at ff (403.23 ns at code 17 after 15.77 us, untrimmed 338.0 ns) (`signoff sim signoff/pewcap.toml calibration --corner CORNER --samples 0`, extracted core with the logic).
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
