@@ -44,14 +44,14 @@ vhalf half 0 {vdd/2}
 set num_threads=1
 save v(osc) v(vdd) v(half) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
 
-* Run to cal_done, then 2.2 us on, room for the fourth rising edge of osc
-* after it at periods of up to 440 ns. Counting the edges with stop
+* Run to cal_done, then 1.5 us on, room for the third rising edge of osc
+* after it at periods of up to 480 ns. Counting the edges with stop
 * conditions lost one at tt and ff on the extracted core. A 1 ns maximum
 * step: with 2 ns the time step collapsed at the logic's edges on the
 * extracted core.
 stop when v(done) > v(half)
 tran 1n 36u 0 1n
-let until = time[length(time) - 1] + 2.2e-6
+let until = time[length(time) - 1] + 1.5e-6
 delete all
 stop when time > $&until
 resume
@@ -82,9 +82,10 @@ let first_period_error_pct = (first_period_ns / untrimmed_ns - 1) * 100
 meas tran done_at when v(done)=$&half rise=1
 let cal_time_us = (done_at - 1e-6) * 1e6
 
-* Reference period after calibration, past the first partial period
-meas tran held_first when v(osc)=$&half rise=2 td=$&done_at
-meas tran held_last when v(osc)=$&half rise=4 td=$&done_at
+* Reference period after calibration, past the partial period in which the
+* last code arrived
+meas tran held_first when v(osc)=$&half rise=1 td=$&done_at
+meas tran held_last when v(osc)=$&half rise=3 td=$&done_at
 let period_ns = (held_last - held_first) / 2 * 1e9
 
 * Held code, read at the analog pins

@@ -36,13 +36,17 @@ cthreshold vthr 0 1p
 vramp ramp_source 0 dc {rest} pwl(0 {rest} 10n {rest} 30n {up_from} {up_start} {up_from} {up_end} {up_to}
 + {up_end + 20n} {down_from} {down_start} {down_from} {down_end} {down_to})
 
-* With grid_on=1, a DC sweep of vgrid from 0 walks the node from outside
-* the window towards a trip in grid_steps coarse steps, then on through it
-* in fine_step steps, so that the latch state at the trip is always known
-.param grid_on=0 grid_outside=0.15 grid_near=0.5 grid_steps=40 fine_step=10u
+* With grid_on=1, a DC sweep of vgrid from 0 walks the node from below the
+* window to grid_far in grid_up coarse steps, back to grid_near in grid_down
+* coarse steps, then on through the trip in fine_step steps. Every walk starts
+* below the window, where the latch state is unique, and carries that state
+* to the trip.
+.param grid_on=0 grid_outside=0.15 grid_far=0.5 grid_near=0.5 grid_up=40 grid_down=1 fine_step=10u
 vgrid grid 0 0
-bgrid ramp ramp_source v = {grid_on} * ({grid_outside - rest} + min(v(grid), {grid_steps})
-+ * {(grid_near - grid_outside) / grid_steps} + max(v(grid) - {grid_steps}, 0) * {fine_step})
+bgrid ramp ramp_source v = {grid_on} * ({grid_outside - rest}
++ + min(v(grid), {grid_up}) * {(grid_far - grid_outside) / grid_up}
++ + min(max(v(grid) - {grid_up}, 0), {grid_down}) * {(grid_near - grid_far) / grid_down}
++ + max(v(grid) - {grid_up} - {grid_down}, 0) * {fine_step})
 rramp ramp node 100
 cnode node 0 15f
 
@@ -62,9 +66,11 @@ save v(trip) v(vdd)
 * datasheet's hysteresis loop
 * The coarse sweeps bracket the trips. At 0.1 V/us every 10 uV of threshold
 * error is 0.1 ns of delay, so each trip is then found again in 10 uV steps
-* over 2 mV around it, reached in 1 mV steps from outside the window. In 5 mV
-* steps the latch of the re-sized comparator jumped state inside the window at
-* ss, -20 C.
+* over 2 mV around it, reached in 0.5 mV steps from below the window, the
+* lower one after a walk up through the upper trip. In 5 mV steps the latch of
+* the re-sized comparator jumped state inside the window at ss, -20 C, and in
+* 1 mV steps it did so at 364.6 mV, where the operating point failed to
+* converge, once the driver inputs were tied to their sources.
 * Scalars travel between plots as variables.
 set wr_singlescale
 set wr_vecnames
@@ -81,29 +87,35 @@ set coarse_lower = "$&coarse_lower"
 
 let outside = $coarse_lower - 20m
 let near = $coarse_upper - 1m
-let steps = ceil((near - outside) / 1m)
+let up = ceil((near - outside) / 0.5m)
 alterparam grid_on = 1
 alterparam grid_outside = $&outside
+alterparam grid_far = $&near
 alterparam grid_near = $&near
-alterparam grid_steps = $&steps
+alterparam grid_up = $&up
+alterparam grid_down = 1
 alterparam fine_step = 10u
 reset
 save v(trip) v(vdd) v(ramp)
-let last = steps + 200
+let last = up + 1 + 200
 dc vgrid 0 $&last 1
 let half = v(vdd)[0] / 2
 meas dc upper find v(ramp) when v(trip)=$&half rise=1
 set upper = "$&upper"
-let outside = $coarse_upper + 20m
+let outside = $coarse_lower - 20m
+let far = $coarse_upper + 20m
 let near = $coarse_lower + 1m
-let steps = ceil((outside - near) / 1m)
+let up = ceil((far - outside) / 0.5m)
+let down = ceil((far - near) / 0.5m)
 alterparam grid_outside = $&outside
+alterparam grid_far = $&far
 alterparam grid_near = $&near
-alterparam grid_steps = $&steps
+alterparam grid_up = $&up
+alterparam grid_down = $&down
 alterparam fine_step = -10u
 reset
 save v(trip) v(vdd) v(ramp)
-let last = steps + 200
+let last = up + down + 200
 dc vgrid 0 $&last 1
 let half = v(vdd)[0] / 2
 meas dc lower find v(ramp) when v(trip)=$&half fall=1

@@ -5,8 +5,6 @@ Pewcap comparator window from DC sweeps
 .lib cornerRES.lib res_typ
 .param vdd=1.2 ibias=5u vthr=0.4
 .include $ROOT/cells/pewcap.spice
-.include $ROOT/benches/drivers.spice
-.include $ROOT/benches/static_code.spice
 .option method=gear reltol=1e-4 trtol=1
 
 vdd vdd 0 {vdd}
@@ -62,7 +60,9 @@ save v(vdd) v(node) v(trip) v(xdut.tail) @n.xtail_copy.nsg13_lv_pmos[vdss]
 set bottom = 0.2
 set top = 0.7
 set coarse = 5m
-set fine = 0.25m
+* Half-millivolt steps across each trip: the windows lie more than 11 mV
+* inside the rows' 150 and 260 mV at every corner and crossing
+set fine = 0.5m
 set reach = 6m
 set approach = 10
 

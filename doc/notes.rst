@@ -331,3 +331,71 @@ The clean-clone CI run took 49 minutes and failed three runs
 .ci/run on a clean clone of the tree with every change above took 2927 s (48.8 minutes) on 8 cores, against 87 minutes at the last release, so it still misses its 30 minutes. The four block configurations ended in SIGNOFF PASS within 190 s. pewcap.toml took 2909 s: its rows ran with 8 runs at a time for about 38 minutes, and the fault swapped_select reran the model bench for 11 more. The hot-code linearity run started last among the rows, about 21 minutes in, and ran alone for its last 10 minutes, so the order of the runs costs as much as their length.
 
 Three runs gave no figure. The calibration bench stopped with "Timestep too small" at tt at 18.9 us, after cal_done, and at ff at 6.95 us ("trouble with node code5", a driver input behind 1 kOhm). The bench no longer counts osc edges with stop conditions after cal_done but runs a fixed 2.2 us past it, and the tt run still stopped at 18.9 us that way, so the stop conditions were not the cause. Each driver input now carries 10 fF of wire, which carried the 12 pF transistor oscillator past the same kind of stop before (see "The transistor oscillator stopped at 12 pF and -20 C"); with it the calibration bench finished at tt (399.11 ns after 16.57 us) and at ff (403.23 ns at code 17 after 15.77 us) (signoff sim of the calibration bench, extracted core, no mismatch). The model bench at tt stopped because its two reference averages differed by 0.0119 %, more than the 0.01 % that it demanded, although the bias had settled well before; with a 0.5 ns step the reference edges alone move that much. The settle time of 2.5 us is chosen from the settling bench with margin, so the bench now prints the change and does not fail on it. With model_reference failing at tt without the fault too, signoff could not count the fault swapped_select as caught. The whole CI was not run again.
+
+The driver feed stopped the model's oscillator at ff
+----------------------------------------------------
+
+The next CI run failed at ff in the model bench: its transistor oscillator stopped with "Timestep too small" at 1.65 us, "trouble with node code5", as the node first reached the lower threshold, so model_reference had no figure there and the fault swapped_select could not be counted. The 10 fF added to each driver input had carried the calibration bench past the same stop, and moved it here. Each input sat behind 1 kOhm with 10 fF, a node with a 10 ps time constant next to the buffer's input gate. The inputs are now tied to their sources (benches/drivers.spice); the drivers' buffers stay. With that the oscillator deck of that run passed 3 us at ff (by hand; 100 fF in place of 10 fF passed too), the calibration bench finished at ff at 403.2 ns with code 17 after 15.77 us, as with 10 fF, and the model bench read 0.0577 % and 0.0127 % at ff (signoff sim of each bench, extracted core).
+
+The change moved a second weakness. The delay deck finds each trip by walking the node in DC steps, and at ss, -20 C its walk down from above the window lost the latch state at 364.6 mV: ngspice's operating point failed to converge there, gmin and source stepping failed after it, and the walk went on in the other state, so the lower threshold read 364.7 mV against 309.7 mV and no falling edge was found. The walks now all start below the window, where the state is unique, reach the lower trip by way of the upper one, and step 0.5 mV, as the coarse sweeps that never lost the state do; the thresholds read 489.98 / 309.68, 499.67 / 300.18 and 504.2 / 295.75 mV at ss, tt and ff (signoff sim of the delay bench, extracted comparator).
+
+A fixed time step reads the periods short
+-----------------------------------------
+
+To cut the oscillator benches' time, the 12 and 11 pF periods of the linearity bench at tt were read under other time-step settings (the first two points of the bench's own deck, extracted core, by hand). ngspice's relative tolerance decides how closely the time step follows the trips; the benches use 1e-4 with a 0.5 ns maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerance, maximum step
+     - 12 pF period, ns
+     - 11 pF period, ns
+     - Difference, ns
+     - CPU seconds
+   * - 1e-4, 0.25 ns
+     - 912.559
+     - 850.730
+     - 61.829
+     - 564
+   * - 1e-4, 0.5 ns (the benches)
+     - 912.357
+     - 850.590
+     - 61.767
+     - 318
+   * - 1e-4, 1 ns
+     - 912.298
+     - 850.535
+     - 61.763
+     - 242
+   * - 1e-4, 2 ns
+     - 911.994
+     - 850.480
+     - 61.514
+     - 195
+   * - 1e-5, 0.25 ns
+     - 912.753
+     - 850.930
+     - 61.823
+     - 701
+   * - 1e-5, 1 ns
+     - 912.688
+     - 850.870
+     - 61.818
+     - 304
+   * - 1e-5, 2 ns
+     - 912.717
+     - 850.895
+     - 61.822
+     - 235
+   * - 1e-5, 4 ns
+     - 912.729
+     - 850.915
+     - 61.814
+     - 202
+
+At 1e-5 every step size agrees within 0.07 ns, and the benches' setting reads the periods 0.4 ns short and their difference 0.056 ns (0.09 %) short. The whole tt run at 1e-4 read 0.211 % of span with a 1 ns step against 0.220 % with 0.5 ns, so the setting moves the nonlinearity by about 0.01 % of span, and the direction at a finer setting has not been measured on a whole run. The larger steps were not taken: at ss with code 49, 1e-5 and a 4 ns step read one period of point 8 7.5 ns long and the next one short (settle_change_pct 2.36 %), and at ff with 1e-4 and a 4 ns step the model bench's reference read 332.8 and then 328.8 ns against 338.1 ns. A latch trip gives the step control nothing to see until it has begun, so a long step can pass it. The benches keep 1e-4 with a 0.5 ns step, and the nonlinearity figures carry that reading error of about 0.01 % of span.
+
+The selector fault reran the whole model bench
+----------------------------------------------
+
+The fault swapped_select swaps the PMOS gates of the selector's two transmission gates, so the open path conducts through its PMOS and part of the other capacitor hangs on the node. The model takes the unselected capacitor as disconnected and could not see it, so the fault was caught only by the transistor oscillator's period, after the whole model bench had run at each of the three corners. The model bench now first measures each open path of the selector at 0.3 and 0.5 V (two operating points, model/selector.sp) and prints them as open_reference_mohm and open_sensor_mohm: 5400, 39000 and 640 MOhm at tt, ss and ff on the healthy selector, and 0.0105 MOhm with the gates swapped (tt, 0.5 V). Below 10 MOhm, where an open path would carry 0.17 % of the charge current across the node's 0.1 V swing, the bench stops with an error before its long runs, and model_reference gets no figure. With the fault applied, the bench stopped in 5.8 s at ff (signoff sim of the model bench). The fault still moves a figure of the model, its open-path resistance, and costs seconds instead of three model runs.

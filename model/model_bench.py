@@ -15,7 +15,7 @@ SLOPES = ("0p1", "0p2", "0p4", "0p7", "1p0", "1p5")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such vector|failed!|^Undefined parameter|Unable to open|Transient op started", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LANES = 2
+LANES = 4
 
 # The rows judge the model at code 32 alone. The records of every code come
 # from `make model-runs`, which asks for all 64 codes.
@@ -102,13 +102,15 @@ def figure(text, name):
 # a move into the window the comparator needs about 100 ns to recover, and a
 # ramp that starts 100 ns before its threshold reads the delay at 0.1 V/us
 # within 0.05 ns of one that starts 80 mV before it after a 300 ns rest. The
-# capacitance ramps took the same charge at 0.1 and 0.5 ns steps, but the
-# reversals keep the 0.1 ns step of the delay table that they subtract.
+# capacitance ramps took the same charge at 0.1 and 0.5 ns steps. The
+# reversals take a 0.2 ns step: against 0.1 ns it moved the reversal charges
+# by up to 0.45 fC and the model's reference period by 0.03 % at tt on the
+# extracted core, far inside the model's 1 % rows.
 FLIP_REST = 20e-9
 MOVE_REST = 100e-9
 RAMP_LEAD = 100e-9
 CAPACITANCE_STEP = 0.5e-9
-REVERSAL_STEP = 0.1e-9
+REVERSAL_STEP = 0.2e-9
 REVERSAL_SLOPES = (0.25e6, 0.5e6, 1e6, 2e6)
 
 
@@ -245,6 +247,40 @@ def reversal_charge(path, direction, slope, after, parameters):
         ideal += current((v0 + v1) / 2, charging) * (t1 - t0)
     ideal -= parameters["internal_farad"] * (last - first)
     return taken - ideal
+
+
+# The model takes the unselected capacitor as disconnected. The node swings
+# about 0.1 V around the level at which that capacitor rests, so an open path
+# of 10 MOhm would carry 10 nA, 0.17 % of the 6 uA charge current.
+OPEN_PATH_OHM = 10e6
+ISOLATION_LEVELS = (0.3, 0.5)
+
+
+def isolation_control():
+    """Resistance of each open path at the nominal thresholds, before any transient."""
+    control = [".control", "set num_threads=1"]
+    for level in ISOLATION_LEVELS:
+        control += [f"alterparam level = {level}", "reset", "op",
+                    "let open_reference = 0.01 / i(vfar_refcap_off)",
+                    "let open_sensor = 0.01 / i(vfar_sensor_off)",
+                    f'echo "open {level} $&open_reference $&open_sensor"']
+    return control + [".endc"]
+
+
+def check_isolation(folder, header, netlist):
+    """Stop before the long runs if an open switch of the selector conducts."""
+    text = run_spice(write_deck(folder, "isolation", flatten(ROOT / "model/selector.sp"),
+                                isolation_control(), header, netlist))
+    found = re.findall(rf"(?m)^open ({NUMBER}) ({NUMBER}) ({NUMBER})", text)
+    if len(found) != len(ISOLATION_LEVELS):
+        raise BenchError("the isolation deck printed no open-path resistance")
+    reference = min(float(row[1]) for row in found)
+    sensor = min(float(row[2]) for row in found)
+    print(f"open_reference_mohm = {reference / 1e6:.4g}")
+    print(f"open_sensor_mohm = {sensor / 1e6:.4g}", flush=True)
+    if min(reference, sensor) < OPEN_PATH_OHM:
+        raise BenchError(f"an open selector path measures {min(reference, sensor):.4g} Ohm at 0.3 or 0.5 V, "
+                         f"below the {OPEN_PATH_OHM:.0e} Ohm that the model's disconnected capacitor needs")
 
 
 def selector_control(upper, lower):
@@ -388,9 +424,15 @@ def main():
         if not path.is_file():
             raise BenchError(f"no file {path}")
 
-    # Transistor periods and block parameters, LANES decks at a time. The
-    # parameters are written first, so that the records can use them even
-    # where the transistor oscillator fails.
+    # The model's first assumption, an open path for the unselected capacitor,
+    # takes two operating points, so it is checked before the long runs
+    check_isolation(folder, header, netlist)
+
+    # Transistor periods and block parameters, LANES decks at a time: the
+    # transistor oscillator beside the delay deck, then beside the node,
+    # reversal and selector decks, so that a run takes about as long as its
+    # oscillator deck. The parameters are written first, so that the records
+    # can use them even where the transistor oscillator fails.
     with ThreadPoolExecutor(LANES) as pool:
         oscillator_job = pool.submit(run_spice, write_deck(folder, "oscillator", flatten(ROOT / "model/oscillator.sp"),
                                                            [], header, netlist))

@@ -9,14 +9,17 @@ logs=build/logs
 mkdir -p "$logs"
 
 # Start every configuration at once. The block sign-offs are short, and they
-# fill the cores that the oscillator's longest runs leave idle.
+# fill the cores that the oscillator's longest runs leave idle. Each may keep
+# up to JOBS runs going, more than the cores, so that the long runs start at
+# once and share the cores instead of queueing behind the short ones.
+jobs=${JOBS:-32}
 pids=()
 names=()
 for config in "$@"; do
     [ -f "$config" ] || { echo "signoff_all: no configuration $config"; exit 2; }
     name=$(basename "$config" .toml)
-    echo "signoff_all: signoff run $config, log in $logs/$name.log"
-    signoff run "$config" > "$logs/$name.log" 2>&1 &
+    echo "signoff_all: signoff run -j $jobs $config, log in $logs/$name.log"
+    signoff run -j "$jobs" "$config" > "$logs/$name.log" 2>&1 &
     pids+=("$!")
     names+=("$name")
 done

@@ -114,7 +114,7 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 | `make extracted` | extracts each drawn block with `signoff extract` into build/extracted |
 | `make logic` | the self-checking logic testbench around the real-number model and the reset test, in Icarus Verilog, printing checks, failures and unknown_outputs (under a minute) |
 | `make flow` | hardens pewcap_logic with the PDK's stock OpenROAD flow at the slow and fast corners and prints setup_slack_ns, hold_slack_ns and route_violations (about 3 minutes) |
-| `signoff sim signoff/pewcap.toml model` | the model bench: block simulations for the model's parameters at code 32, the model and the transistor oscillator at the reference and at 12 pF, at each corner (about 20 CPU minutes a corner) |
+| `signoff sim signoff/pewcap.toml model` | the model bench: block simulations for the model's parameters at code 32, the model and the transistor oscillator at the reference and at 12 pF, at each corner (about 10 CPU minutes a corner; it first checks that each open path of the selector measures at least 10 MOhm) |
 | `make model-runs` | the model bench with all 64 codes at the three corners and at tt at -20 and 85 C, outside CI |
 | `make records` | the model's long records in doc/records from those runs: linearity over 101 points at each corner, the drift from -20 to 85 C and calibration across the capture range |
 | `make budget` | splits the model's 11-point bow at ss and ff into the series-resistance ladder, the reversal charge and the comparator delay, from the model bench's runs |
