@@ -42,6 +42,10 @@ vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
+
+* Yield the cores to the linearity runs, the longest of the sign-off, so
+* that they do not run on alone after the calibration runs (doc/notes.rst)
+shell sh $ROOT/tools/yield_cpu.sh 5
 save v(osc) v(vdd) v(half) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(sel_ref)
 
 * Run to cal_done, then 1.5 us on, room for the third rising edge of osc
