@@ -8,6 +8,10 @@ Pewcap comparator delay against node slope
 .include $ROOT/benches/drivers.spice
 .include $ROOT/benches/static_code.spice
 .option method=gear reltol=1e-4 trtol=1
+* Up to 500 Newton iterations a DC step: at ss, -20 C the walk down passes a
+* point near 364.6 mV where the default 50 did not converge, and gmin and
+* source stepping then found the latch in its other state
+.option itl2=500
 
 vdd vdd 0 {vdd}
 ibias vdd ibias {ibias}
@@ -69,8 +73,8 @@ save v(trip) v(vdd)
 * over 2 mV around it, reached in 0.5 mV steps from below the window, the
 * lower one after a walk up through the upper trip. In 5 mV steps the latch of
 * the re-sized comparator jumped state inside the window at ss, -20 C, and in
-* 1 mV steps it did so at 364.6 mV, where the operating point failed to
-* converge, once the driver inputs were tied to their sources.
+* 1 and 0.5 mV steps it did so at 364.6 mV, where the operating point failed
+* to converge within the default iteration limit.
 * Scalars travel between plots as variables.
 set wr_singlescale
 set wr_vecnames

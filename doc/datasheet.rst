@@ -9,7 +9,7 @@ The period follows the ladder of the node (Cint), the selector's resistance Ron,
 
 where dV is the window, I the current, Cb the capacitance behind the selector and td the time from a threshold crossing to the reversal of the current. The real-number model in model/pewcap_model.sv integrates this ladder step by step rather than using the closed form.
 
-"CI run" is the clean-clone run of .ci/run on revision 4a12036 (48.8 minutes), in which the calibration bench gave no figure at tt and ff and the model bench stopped at tt after printing its figures; doc/notes.rst has the causes. Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
+"CI run" is the clean-clone run of .ci/run on revision 5047ea5 (27.0 minutes), in which the linearity bench gave no figure at ff ("Timestep too small" at 28.95 us) and one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss; doc/notes.rst has the causes. Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
 
 Pins
 ----
@@ -107,21 +107,21 @@ Electrical characteristics
      - yes
      - yes
      - yes
-     - extracted, signoff sim linearity
+     - extracted, CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored)
    * - Nonlinearity, 11 points from 2 to 12 pF, read settled
      - code 32
      - at most 0.25 % of span
-     - 0.220 %
+     - 0.219 %
      - 0.232 %
-     - 0.225 %
-     - extracted, signoff sim linearity
+     - 0.228 %
+     - extracted, CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored)
    * - Nonlinearity, 11 points, at the code of a hot calibration, read settled (not met, listed in signoff/pending)
      - code 49
      - at most 0.25 % of span
      -
-     - 0.267 %
+     - 0.262 %
      -
-     - extracted, signoff sim linearity --at code=49
+     - extracted, CI run
    * - Nonlinearity, 101 points from 2 to 12 pF
      - code 32
      - record (see Curves)
@@ -132,50 +132,50 @@ Electrical characteristics
    * - Reference period before calibration (spread)
      - code 32
      - reported
-     - no figure
-     - 360.1 ns
-     - no figure
+     - 360.2 ns
+     - 360.2 ns
+     - 338.0 ns
      - extracted with the logic, CI run
    * - Reference period after calibration
      -
      - 392 to 408 ns
-     - no figure
+     - 399.1 ns
      - 399.6 ns
-     - no figure
+     - 403.1 ns
      - extracted with the logic, CI run
    * - Reference period after calibration, 5 mismatch samples
      -
      - 392 to 408 ns
-     - 400.1 to 402.9 ns
+     - 400.1 to 402.8 ns (codes 21 to 30)
      -
      -
      - extracted with the logic, CI run
    * - Code after calibration
      -
      -
-     -
      - 23
-     -
+     - 23
+     - 17
      - extracted with the logic, CI run
    * - Calibration time from reset release
      -
      - at most 25 us
-     - no figure
+     - 16.57 us
      - 16.66 us
-     - no figure
+     - 15.77 us
      - extracted with the logic, CI run
-   * - Hysteresis window, 30 mismatch samples
+   * - Hysteresis window, 30 mismatch samples (one sample missed at ss, listed in signoff/pending)
      -
      - 150 to 260 mV
-     - 187.75 to 225.0 mV
-     - 168.25 to 204.25 mV
-     - 195.6 to 232.4 mV
+     - 165.5 to 224.5 mV
+     - 147.5 to 205.0 mV
+     - 175.9 to 230.9 mV
      - extracted, CI run
    * - Hysteresis window at ss and 85 C, 30 samples
      - 1.08 V / 1.32 V
      - 150 to 260 mV
      -
-     - 210.25 to 248.5 / 210.25 to 247.75 mV
+     - 187.0 to 249.0 / 188.0 to 248.0 mV
      -
      - extracted, CI run
    * - Start-up, supply at 90 % to the third rising edge
@@ -209,16 +209,16 @@ Electrical characteristics
    * - Model against transistors, reference
      - code 32
      - at most 1 %
-     - 0.072 % (360.53 against 360.27 ns)
-     - 0.590 % (362.30 against 360.17 ns)
-     - 0.057 % (338.26 against 338.07 ns)
+     - 0.050 % (360.41 against 360.23 ns)
+     - 0.555 % (362.20 against 360.20 ns)
+     - 0.017 % (338.14 against 338.09 ns)
      - model against extracted, CI run
    * - Model against transistors, 12 pF sensor
      - code 32
      - at most 1 %
-     - 0.006 % (912.34 against 912.29 ns)
-     - 0.075 % (829.31 against 828.69 ns)
-     - 0.004 % (942.84 against 942.80 ns)
+     - 0.000 % (912.22 against 912.22 ns)
+     - 0.080 % (829.16 against 828.50 ns)
+     - 0.009 % (942.65 against 942.56 ns)
      - model against extracted, CI run
    * - Capacitance noise at 12 pF over 16 periods (estimate)
      -

@@ -335,9 +335,9 @@ Three runs gave no figure. The calibration bench stopped with "Timestep too smal
 The driver feed stopped the model's oscillator at ff
 ----------------------------------------------------
 
-The next CI run failed at ff in the model bench: its transistor oscillator stopped with "Timestep too small" at 1.65 us, "trouble with node code5", as the node first reached the lower threshold, so model_reference had no figure there and the fault swapped_select could not be counted. The 10 fF added to each driver input had carried the calibration bench past the same stop, and moved it here. Each input sat behind 1 kOhm with 10 fF, a node with a 10 ps time constant next to the buffer's input gate. The inputs are now tied to their sources (benches/drivers.spice); the drivers' buffers stay. With that the oscillator deck of that run passed 3 us at ff (by hand; 100 fF in place of 10 fF passed too), the calibration bench finished at ff at 403.2 ns with code 17 after 15.77 us, as with 10 fF, and the model bench read 0.0577 % and 0.0127 % at ff (signoff sim of each bench, extracted core).
+The next CI run failed at ff in the model bench: its transistor oscillator stopped with "Timestep too small" at 1.65 us, "trouble with node code5", as the node first reached the lower threshold, so model_reference had no figure there and the fault swapped_select could not be counted. The 10 fF added to each driver input had carried the calibration bench past the same stop, and moved it here. Each input sits behind 1 kOhm with 10 fF, a node with a 10 ps time constant next to the buffer's input gate. Tying the inputs straight to their sources carried that oscillator deck past 3 us at ff (by hand; 100 fF in place of 10 fF did too) and the calibration bench at ff (403.2 ns, code 17), but the clean-clone CI run on 5047ea5 then stopped the linearity bench at ff with "Timestep too small" at 28.95 us. The 1 kOhm and 10 fF feed is back (benches/drivers.spice). With it the model bench's oscillator deck, since shortened and run at a 1 ns step, reads 0.0246 % and 0.0137 % at ff, the linearity bench 0.228 % of span at ff and the calibration bench 399.08 ns at tt (signoff sim of each bench, extracted core). Each of these changes only moves the time-step sequence, and none is shown to remove a cause.
 
-The change moved a second weakness. The delay deck finds each trip by walking the node in DC steps, and at ss, -20 C its walk down from above the window lost the latch state at 364.6 mV: ngspice's operating point failed to converge there, gmin and source stepping failed after it, and the walk went on in the other state, so the lower threshold read 364.7 mV against 309.7 mV and no falling edge was found. The walks now all start below the window, where the state is unique, reach the lower trip by way of the upper one, and step 0.5 mV, as the coarse sweeps that never lost the state do; the thresholds read 489.98 / 309.68, 499.67 / 300.18 and 504.2 / 295.75 mV at ss, tt and ff (signoff sim of the delay bench, extracted comparator).
+The delay deck showed a second weakness on the way. It finds each trip by walking the node in DC steps, and at ss, -20 C, with the driver inputs tied to their sources and also with the driver cells left out, its walk down from above the window lost the latch state at 364.6 mV: ngspice's operating point failed to converge there, gmin and source stepping failed after it, and the walk went on in the other state, so the lower threshold read 364.7 mV against 309.7 mV and no falling edge was found. The walks now all start below the window, where the state is unique, reach the lower trip by way of the upper one, and step 0.5 mV, as the coarse sweeps do. With the driver feed restored the walk still lost the state at the same point, so each DC step may now take up to 500 Newton iterations (itl2) instead of 50; the thresholds then read 489.98 / 309.68 mV at ss (signoff sim of the delay bench, extracted comparator), as at tt and ff before (499.67 / 300.18 and 504.2 / 295.75 mV).
 
 A fixed time step reads the periods short
 -----------------------------------------
@@ -398,4 +398,50 @@ At 1e-5 every step size agrees within 0.07 ns, and the benches' setting reads th
 The selector fault reran the whole model bench
 ----------------------------------------------
 
-The fault swapped_select swaps the PMOS gates of the selector's two transmission gates, so the open path conducts through its PMOS and part of the other capacitor hangs on the node. The model takes the unselected capacitor as disconnected and could not see it, so the fault was caught only by the transistor oscillator's period, after the whole model bench had run at each of the three corners. The model bench now first measures each open path of the selector at 0.3 and 0.5 V (two operating points, model/selector.sp) and prints them as open_reference_mohm and open_sensor_mohm: 5400, 39000 and 640 MOhm at tt, ss and ff on the healthy selector, and 0.0105 MOhm with the gates swapped (tt, 0.5 V). Below 10 MOhm, where an open path would carry 0.17 % of the charge current across the node's 0.1 V swing, the bench stops with an error before its long runs, and model_reference gets no figure. With the fault applied, the bench stopped in 5.8 s at ff (signoff sim of the model bench). The fault still moves a figure of the model, its open-path resistance, and costs seconds instead of three model runs.
+The fault swapped_select swaps the PMOS gates of the selector's two transmission gates, so the open path conducts through its PMOS and part of the other capacitor hangs on the node. The model takes the unselected capacitor as disconnected and could not see it, so the fault was caught only by the transistor oscillator's period, after the whole model bench had run at each of the three corners. The model bench now first measures each open path of the selector at 0.3 and 0.5 V (two operating points, model/selector.sp) and prints them as open_reference_mohm and open_sensor_mohm: 5400, 39000 and 640 MOhm at tt, ss and ff on the healthy selector, and 0.0105 MOhm with the gates swapped (tt, 0.5 V). Below 10 MOhm, where an open path would carry 0.17 % of the charge current across the node's 0.1 V swing, the model does not hold, and the bench stops before its long runs, so its comparison rows get no figure. The lower of the two, open_path_mohm, is held at 10 MOhm or more by a row of the project's own, model_open_path, and the fault is aimed at that row: with the fault applied the bench read 0.01878 MOhm at ss and stopped within seconds, and model_open_path failed on that figure (signoff sim of the model bench). A first version stopped with an error instead, and signoff did not count the fault, since a row without a figure does not go from pass to fail. The fault still moves a figure of the model, its open-path resistance, and costs seconds instead of three model runs.
+
+CI inside 30 minutes
+--------------------
+
+Each bench that CI runs often was measured again in CPU time, one run at one corner by hand (`/usr/bin/time signoff sim signoff/pewcap.toml BENCH --corner tt_1p20V_27C`), and cut where its figure allowed. No row, corner or sample was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 16 16 30
+
+   * - Bench
+     - Runs in CI
+     - CPU seconds a run, before
+     - After
+     - Change
+   * - model
+     - 3, and 3 for the fault swapped_select before
+     - 917 (tt)
+     - 598 (tt)
+     - the reference read as two averages of two periods from 2.5 us and the switch at 5 us, the 12 pF period as two single periods, a 1 ns maximum step in the oscillator deck and 0.2 ns in the reversal deck; four decks at a time; the fault now stops the bench after its open-path check, in about 6 s
+   * - linearity
+     - 4
+     - 1036 (ff)
+     - about 950 (tt, 1904 s for the tt run and the tt run at code 49)
+     - unchanged; the time-step study above found no cheaper setting that reads the periods as well
+   * - calibration
+     - 8
+     - 586 (tt)
+     - not measured again
+     - the run ends 1.5 us after cal_done instead of 2.2 us, and reads the two periods after the first whole one
+   * - hysteresis
+     - 330
+     - 4.42 (ss)
+     - 2.19 (ss)
+     - the seven driver cells, which drove nothing in this bench, are no longer instantiated
+
+A 2 ns step in the calibration bench took 595 CPU seconds at tt against 586 s at 1 ns: that run spends its time in ngspice's iterations around the logic's events, 4.2 a time point against 2.4 in the linearity bench, and a clock generated inside the co-simulation instead of by d_osc did not change that (139,000 iterations over the run, by hand). Both were left out.
+
+With every run cut, CPU time no longer sets the wall time alone: the runs that last longest must start first and keep their cores. signoff starts the runs of the specification's rows in their order and those of the project's own rows after them, so the hot-code linearity run came last. Each configuration now runs with 32 runs at a time (tools/signoff_all.sh), so that every long run starts within the first two minutes and the short runs fill the gaps, and each calibration run lowers its own scheduling priority (tools/yield_cpu.sh, niceness 5), so that the four linearity runs, the longest, do not run on alone after the rest.
+
+The clean-clone .ci/run on revision 5047ea5 then took 1621 s (27.0 minutes) on 8 cores: the block configurations ended after 259 s and pewcap.toml after 1606 s, of which 1539 s for its rows and 66 s for its faults. It failed in three places. The linearity run at ff stopped with "Timestep too small" at 28.95 us, so the function and nonlinearity rows had no ff figure; the driver inputs had just been tied to their sources, and that deck had not been run at ff since, so the former feed is back (see "The driver feed stopped the model's oscillator at ff"). A mismatch sample of the hysteresis bench read 147.5 mV at ss (see the next note). And signoff did not count the fault swapped_select, because a row that gets no figure does not go from pass to fail; the model bench now prints the open-path resistance as open_path_mohm, stops without error where it is below 10 MOhm, and a row of the project's own, model_open_path, holds it at 10 MOhm or more, so the fault fails that row on its figure.
+
+The hysteresis window's spread reaches the limit at ss
+-------------------------------------------------------
+
+The same CI run read the window at ss, -20 C, 1.08 V as 147.5 mV in mismatch sample 21, against the 150 mV limit, in both pewcap.toml and comparator.toml. Over the 30 samples the window reads 179.9 mV with a standard deviation of 11.9 mV at ss, 198.9 and 12.5 mV at tt, and 206.7 and 11.8 mV at ff, so the limit lies 2.5 deviations below the mean at ss. The 30 draws of the runs before read 168.25 mV at least at ss. Those were other draws: the hysteresis bench then also instantiated the seven driver cells, whose devices took their mismatch draws before the comparator's, and with the unused cells gone every sample draws anew. The new draws stay in, and the rows and the fault equal_loads, which signoff counts only where the row passes without it, are in signoff/pending. The window at ss needs either a higher mean, with less than 11 mV to spare at ss and 85 C, 1.32 V (249.0 mV over 30 samples against 260 mV), or a smaller spread, which takes a larger latch and its delay with it; neither has been tried yet.

@@ -268,7 +268,7 @@ def isolation_control():
 
 
 def check_isolation(folder, header, netlist):
-    """Stop before the long runs if an open switch of the selector conducts."""
+    """Each open path's resistance, and whether the model's assumption holds."""
     text = run_spice(write_deck(folder, "isolation", flatten(ROOT / "model/selector.sp"),
                                 isolation_control(), header, netlist))
     found = re.findall(rf"(?m)^open ({NUMBER}) ({NUMBER}) ({NUMBER})", text)
@@ -277,10 +277,9 @@ def check_isolation(folder, header, netlist):
     reference = min(float(row[1]) for row in found)
     sensor = min(float(row[2]) for row in found)
     print(f"open_reference_mohm = {reference / 1e6:.4g}")
-    print(f"open_sensor_mohm = {sensor / 1e6:.4g}", flush=True)
-    if min(reference, sensor) < OPEN_PATH_OHM:
-        raise BenchError(f"an open selector path measures {min(reference, sensor):.4g} Ohm at 0.3 or 0.5 V, "
-                         f"below the {OPEN_PATH_OHM:.0e} Ohm that the model's disconnected capacitor needs")
+    print(f"open_sensor_mohm = {sensor / 1e6:.4g}")
+    print(f"open_path_mohm = {min(reference, sensor) / 1e6:.4g}", flush=True)
+    return min(reference, sensor) >= OPEN_PATH_OHM
 
 
 def selector_control(upper, lower):
@@ -425,8 +424,14 @@ def main():
             raise BenchError(f"no file {path}")
 
     # The model's first assumption, an open path for the unselected capacitor,
-    # takes two operating points, so it is checked before the long runs
-    check_isolation(folder, header, netlist)
+    # takes two operating points, so it is checked before the long runs. Where
+    # it fails, the comparison with the transistors means nothing and is not
+    # run: the bench prints no model figure, so its rows fail as unmeasured,
+    # and the open path's own row fails on its figure.
+    if not check_isolation(folder, header, netlist):
+        print(f"model bench: an open selector path measures below {OPEN_PATH_OHM / 1e6:g} MOhm, "
+              "so the model does not hold and is not compared with the transistors", flush=True)
+        return
 
     # Transistor periods and block parameters, LANES decks at a time: the
     # transistor oscillator beside the delay deck, then beside the node,

@@ -23,39 +23,40 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
-"CI run" is the clean-clone run of .ci/run on revision 4a12036, which took 2927 s (48.8 minutes) on 8 cores and ended in SIGNOFF FAIL for pewcap.toml: the calibration bench gave no figure at tt and ff ("Timestep too small"), and the model bench stopped at tt on a settling check that the time step's jitter tripped, so the fault swapped_select could not be counted. The four block configurations passed. The benches were changed after that run (doc/notes.rst, "The clean-clone CI run took 49 minutes and failed three runs"), and the whole CI has not been run again, so CI is not yet inside its 30 minutes. After it, with 10 fF of wire on each driver input, the calibration bench finished at tt (399.11 ns after 16.57 us, untrimmed 360.2 ns) and at ff (403.23 ns at code 17 after 15.77 us, untrimmed 338.0 ns) (`signoff sim signoff/pewcap.toml calibration --corner CORNER --samples 0`, extracted core with the logic).
+"CI run" is the clean-clone run of .ci/run on revision 5047ea5, which took 1621 s (27.0 minutes) on 8 cores with an empty HOME: the block configurations ended after 259 s and pewcap.toml after 1606 s. It ended in SIGNOFF FAIL for pewcap.toml and comparator.toml: the linearity bench stopped at ff with "Timestep too small" at 28.95 us, one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss against the 150 mV limit, and signoff did not count the fault swapped_select, whose model run had stopped without a figure. doc/notes.rst ("CI inside 30 minutes" and the two notes after it) has the causes and what was changed after that run; the hysteresis miss stays in signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | signoff sim linearity |
-| Nonlinearity, 11 points, code 32, read settled | at most 0.25 % of span | 0.220 % | 0.232 % | 0.225 % | signoff sim linearity |
-| Nonlinearity at the hot-calibrated code 49, read settled (own row; missed, in signoff/pending) | at most 0.25 % of span | | 0.267 % | | signoff sim linearity, --at code=49 |
-| Largest difference between the two periods read after each plate step (settling and time-step jitter) | | 0.014 % | 0.034 % | 0.007 % | signoff sim linearity |
-| Least voltage across the charge source / discharge sink | | 542 / 280 mV | 377 / 292 mV | 708 / 271 mV | signoff sim linearity |
+| Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
+| Nonlinearity, 11 points, code 32, read settled | at most 0.25 % of span | 0.219 % | 0.232 % | 0.228 % | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
+| Nonlinearity at the hot-calibrated code 49, read settled (own row; missed, in signoff/pending) | at most 0.25 % of span | | 0.262 % | | CI run |
+| Largest difference between the two periods read after each plate step (settling and time-step jitter) | | 0.023 % | 0.019 % | 0.007 % | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
+| Least voltage across the charge source / discharge sink | | 542 / 280 mV | 377 / 292 mV | 708 / 271 mV | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
 | Start-up, supply at 90 % to the third rising edge | at most 5 us | 0.966 us | 0.962 us | 0.922 us | CI run |
-| Reference period at code 32 (spread) | reported, 260 to 540 ns | no figure (the run stopped) | 360.1 ns | no figure (the run stopped) | CI run |
-| First whole period after reset release, against the settled period at code 32 | | 369.56 ns (0.53 % long; signoff sim calibration before the CI run) | 360.69 ns (0.15 %) | no figure | CI run |
-| Reference period after calibration | 392 to 408 ns | no figure ("Timestep too small" at 18.9 us) | 399.6 ns | no figure ("Timestep too small" at 6.95 us) | CI run |
-| Code held after calibration | | | 23 | | CI run |
-| Calibration time from reset release | at most 25 us | no figure | 16.66 us | no figure | CI run |
-| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 400.1 to 402.9 ns (codes 21 to 30) | | | CI run |
-| Hysteresis window, 30 mismatch samples | 150 to 260 mV | 187.75 to 225.0 mV | 168.25 to 204.25 mV | 195.6 to 232.4 mV | CI run |
-| Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 210.25 to 248.5 / 210.25 to 247.75 mV | | CI run |
-| Tail's margin above its saturation voltage at the upper trip, 30 samples | | 192.5 to 201.2 mV | 55.6 to 66.0 mV (48.2 to 59.7 mV at ss, 85 C, 1.08 V) | 337.1 to 344.8 mV | CI run |
+| Reference period at code 32 (spread) | reported, 260 to 540 ns | 360.2 ns | 360.2 ns | 338.0 ns | CI run |
+| First whole period after reset release, against the settled period at code 32 | | 362.18 ns (0.55 % long) | 360.68 ns (0.14 %) | 344.24 ns (1.83 %) | CI run |
+| Reference period after calibration | 392 to 408 ns | 399.1 ns | 399.6 ns | 403.1 ns | CI run |
+| Code held after calibration | | 23 | 23 | 17 | CI run |
+| Calibration time from reset release | at most 25 us | 16.57 us | 16.66 us | 15.77 us | CI run |
+| Reference period after calibration, 5 mismatch samples | 392 to 408 ns | 400.1 to 402.8 ns (codes 21 to 30) | | | CI run |
+| Hysteresis window, 30 mismatch samples (one sample missed at ss; in signoff/pending) | 150 to 260 mV | 165.5 to 224.5 mV | 147.5 to 205.0 mV | 175.9 to 230.9 mV | CI run |
+| Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 187.0 to 249.0 / 188.0 to 248.0 mV | | CI run |
+| Tail's margin above its saturation voltage at the upper trip, 30 samples | | 192.3 to 202.8 mV | 54.8 to 66.6 mV (47.4 to 61.4 mV at ss, 85 C, 1.08 V) | 336.8 to 346.9 mV | CI run |
 | Supply power at code 32, logic excluded | at most 150 uW | 107.0 uW | | | CI run |
 | Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 2.34 fF | 2.44 fF | 2.25 fF | CI run |
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.4 / 2.39 MHz | CI run |
 | Reference period at code 32 against supply, 1.08 to 1.32 V, read settled (in signoff/pending) | | -12.8 ns/V | -7.5 ns/V | -9.3 ns/V | signoff sim supply |
 | Comparator delay to chg_b, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.42 / 3.90 ns | 4.67 / 2.60 ns | 5.22 / 4.81 ns | signoff sim model (its delay deck) |
-| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.072 % (360.53 against 360.27 ns; the run then stopped on its settling check) | 0.590 % (362.30 against 360.17 ns) | 0.057 % (338.26 against 338.07 ns) | CI run |
-| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.006 % (912.34 against 912.29 ns) | 0.075 % (829.31 against 828.69 ns) | 0.004 % (942.84 against 942.80 ns) | CI run |
+| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.050 % (360.41 against 360.23 ns) | 0.555 % (362.20 against 360.20 ns) | 0.017 % (338.14 against 338.09 ns) | CI run |
+| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.000 % (912.22 against 912.22 ns) | 0.080 % (829.16 against 828.50 ns) | 0.009 % (942.65 against 942.56 ns) | CI run |
+| Lower resistance of the selector's two open paths at 0.3 and 0.5 V, which the model takes as open (own row) | at least 10 MOhm | 5418 MOhm | 38730 MOhm | 641.7 MOhm | CI run (signoff sim model, the row added after it) |
 | Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
 | Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
-| Comparator window, extracted comparator alone, 30 samples | 150 to 260 mV | 187.75 to 225.0 mV | 168.25 to 204.25 mV | 195.6 to 232.4 mV | block sign-off comparator |
-| Tail's margin above its saturation voltage at the upper trip, extracted comparator alone, 30 samples | | 192.5 to 201.2 mV | 55.6 to 66.0 mV | 337.1 to 344.8 mV | block sign-off comparator |
-| Trim step error, 10 samples | at most 0.5 LSB | 0.226 LSB | 0.243 LSB | 0.212 LSB | block sign-off mirrors |
-| Skew of chg and chg_b | at most 50 ps | 11.8 ps | 17.5 ps | 11.3 ps | block sign-off buffer |
-| Drop across the on discharge switch at 7.4 uA | at most 40 mV | 2.74 mV | 3.36 mV | 2.77 mV | block sign-off steering |
+| Comparator window, extracted comparator alone, 30 samples (one sample missed at ss; in signoff/pending) | 150 to 260 mV | 165.5 to 224.5 mV | 147.5 to 205.0 mV | 175.9 to 230.9 mV | CI run, block sign-off comparator |
+| Tail's margin above its saturation voltage at the upper trip, extracted comparator alone, 30 samples | | 192.3 to 202.8 mV | 54.8 to 66.6 mV | 336.8 to 346.9 mV | CI run, block sign-off comparator |
+| Trim step error, 10 samples | at most 0.5 LSB | 0.226 LSB | 0.243 LSB | 0.212 LSB | CI run, block sign-off mirrors |
+| Skew of chg and chg_b | at most 50 ps | 11.9 ps | 13.3 ps | 9.4 ps | CI run, block sign-off buffer |
+| Drop across the on discharge switch at 7.4 uA | at most 40 mV | 2.74 mV | 3.36 mV | 2.77 mV | CI run, block sign-off steering |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It weights the mirror current noise over 16 periods at 12 pF and adds the comparator's input noise.
 
