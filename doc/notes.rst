@@ -335,7 +335,7 @@ Three runs gave no figure. The calibration bench stopped with "Timestep too smal
 The driver feed stopped the model's oscillator at ff
 ----------------------------------------------------
 
-The next CI run failed at ff in the model bench: its transistor oscillator stopped with "Timestep too small" at 1.65 us, "trouble with node code5", as the node first reached the lower threshold, so model_reference had no figure there and the fault swapped_select could not be counted. The 10 fF added to each driver input had carried the calibration bench past the same stop, and moved it here. Each input sits behind 1 kOhm with 10 fF, a node with a 10 ps time constant next to the buffer's input gate. Tying the inputs straight to their sources carried that oscillator deck past 3 us at ff (by hand; 100 fF in place of 10 fF did too) and the calibration bench at ff (403.2 ns, code 17), but the clean-clone CI run on 5047ea5 then stopped the linearity bench at ff with "Timestep too small" at 28.95 us. The 1 kOhm and 10 fF feed is back (benches/drivers.spice). With it the model bench's oscillator deck, since shortened and run at a 1 ns step, reads 0.0246 % and 0.0137 % at ff, the linearity bench 0.228 % of span at ff and the calibration bench 399.08 ns at tt (signoff sim of each bench, extracted core). Each of these changes only moves the time-step sequence, and none is shown to remove a cause.
+The next CI run failed at ff in the model bench: its transistor oscillator stopped with "Timestep too small" at 1.65 us, "trouble with node code5", as the node first reached the lower threshold, so model_reference had no figure there and the fault swapped_select could not be counted. The 10 fF added to each driver input had carried the calibration bench past the same stop, and moved it here. Each input sits behind 1 kOhm with 10 fF, a node with a 10 ps time constant next to the buffer's input gate. Tying the inputs straight to their sources carried that oscillator deck past 3 us at ff (by hand; 100 fF in place of 10 fF did too) and the calibration bench at ff (403.2 ns, code 17), but the clean-clone CI run on 5047ea5 then stopped the linearity bench at ff with "Timestep too small" at 28.95 us. The 1 kOhm and 10 fF feed was put back. With it the model bench's oscillator deck, since shortened and run at a 1 ns step, read 0.0246 % and 0.0137 % at ff, the linearity bench 0.228 % of span at ff and the calibration bench 399.08 ns at tt (signoff sim of each bench, extracted core), but the clean-clone CI run on 635b38b then stopped the linearity run at ss at 13.18 us ("cause unrecorded") and the first calibration mismatch sample at tt at 6.67 us ("trouble with node code5"). The inputs are tied to their sources again, the feed with fewer stopped runs, and the ff linearity rows stand in signoff/pending. Each of these changes only moves the time-step sequence, and none is shown to remove a cause; no feed has yet carried every run.
 
 The delay deck showed a second weakness on the way. It finds each trip by walking the node in DC steps, and at ss, -20 C, with the driver inputs tied to their sources and also with the driver cells left out, its walk down from above the window lost the latch state at 364.6 mV: ngspice's operating point failed to converge there, gmin and source stepping failed after it, and the walk went on in the other state, so the lower threshold read 364.7 mV against 309.7 mV and no falling edge was found. The walks now all start below the window, where the state is unique, reach the lower trip by way of the upper one, and step 0.5 mV, as the coarse sweeps do. With the driver feed restored the walk still lost the state at the same point, so each DC step may now take up to 500 Newton iterations (itl2) instead of 50; the thresholds then read 489.98 / 309.68 mV at ss (signoff sim of the delay bench, extracted comparator), as at tt and ff before (499.67 / 300.18 and 504.2 / 295.75 mV).
 
@@ -439,9 +439,11 @@ A 2 ns step in the calibration bench took 595 CPU seconds at tt against 586 s at
 
 With every run cut, CPU time no longer sets the wall time alone: the runs that last longest must start first and keep their cores. signoff starts the runs of the specification's rows in their order and those of the project's own rows after them, so the hot-code linearity run came last. Each configuration now runs with 32 runs at a time (tools/signoff_all.sh), so that every long run starts within the first two minutes and the short runs fill the gaps, and each calibration run lowers its own scheduling priority (tools/yield_cpu.sh, niceness 5), so that the four linearity runs, the longest, do not run on alone after the rest.
 
-The clean-clone .ci/run on revision 5047ea5 then took 1621 s (27.0 minutes) on 8 cores: the block configurations ended after 259 s and pewcap.toml after 1606 s, of which 1539 s for its rows and 66 s for its faults. It failed in three places. The linearity run at ff stopped with "Timestep too small" at 28.95 us, so the function and nonlinearity rows had no ff figure; the driver inputs had just been tied to their sources, and that deck had not been run at ff since, so the former feed is back (see "The driver feed stopped the model's oscillator at ff"). A mismatch sample of the hysteresis bench read 147.5 mV at ss (see the next note). And signoff did not count the fault swapped_select, because a row that gets no figure does not go from pass to fail; the model bench now prints the open-path resistance as open_path_mohm, stops without error where it is below 10 MOhm, and a row of the project's own, model_open_path, holds it at 10 MOhm or more, so the fault fails that row on its figure.
+The clean-clone .ci/run on revision 5047ea5 then took 1621 s (27.0 minutes) on 8 cores: the block configurations ended after 259 s and pewcap.toml after 1606 s, of which 1539 s for its rows and 66 s for its faults. It failed in three places. The linearity run at ff stopped with "Timestep too small" at 28.95 us, so the function and nonlinearity rows had no ff figure; the driver inputs had just been tied to their sources, and that deck had not been run at ff since, and the feed that followed stopped two other runs (see "The driver feed stopped the model's oscillator at ff"). A mismatch sample of the hysteresis bench read 147.5 mV at ss (see the next note). And signoff did not count the fault swapped_select, because a row that gets no figure does not go from pass to fail; the model bench now prints the open-path resistance as open_path_mohm, stops without error where it is below 10 MOhm, and a row of the project's own, model_open_path, holds it at 10 MOhm or more, so the fault fails that row on its figure.
 
 The hysteresis window's spread reaches the limit at ss
 -------------------------------------------------------
 
 The same CI run read the window at ss, -20 C, 1.08 V as 147.5 mV in mismatch sample 21, against the 150 mV limit, in both pewcap.toml and comparator.toml. Over the 30 samples the window reads 179.9 mV with a standard deviation of 11.9 mV at ss, 198.9 and 12.5 mV at tt, and 206.7 and 11.8 mV at ff, so the limit lies 2.5 deviations below the mean at ss. The 30 draws of the runs before read 168.25 mV at least at ss. Those were other draws: the hysteresis bench then also instantiated the seven driver cells, whose devices took their mismatch draws before the comparator's, and with the unused cells gone every sample draws anew. The new draws stay in, and the rows and the fault equal_loads, which signoff counts only where the row passes without it, are in signoff/pending. The window at ss needs either a higher mean, with less than 11 mV to spare at ss and 85 C, 1.32 V (249.0 mV over 30 samples against 260 mV), or a smaller spread, which takes a larger latch and its delay with it; neither has been tried yet.
+
+The clean-clone CI run on 635b38b, with every change above and the 1 kOhm and 10 fF driver feed, took 1648 s (27.5 minutes) on 8 cores: the block configurations ended after 262 s and pewcap.toml after 1634 s. Both faults of pewcap.toml were counted, swapped_select on model_open_path, and comparator.toml ended in SIGNOFF OPEN with its hysteresis row and its fault in signoff/pending. pewcap.toml failed on the two stopped runs named in "The driver feed stopped the model's oscillator at ff".

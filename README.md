@@ -125,7 +125,7 @@ valid rises on the clock edge that loads the first pair after sense rises. Every
 | `tools/run_bench.sh [--extracted] linearity ss 1.08 -20 wcs wcs` | one bench at one corner, on the schematic or with the extracted blocks |
 | `signoff run signoff/comparator.toml` | DRC, LVS, extraction and the block's own row for one drawn block (buffer, steering and mirrors alike) |
 
-The test command is `make test`, and CI (.ci/run) calls it.
+The test command is `make test`, and CI (.ci/run) calls it. Its last step, `make signoff`, runs every configuration at once through tools/signoff_all.sh, each with up to 32 runs at a time (JOBS), and prints each log whole; each calibration run lowers its own scheduling priority (tools/yield_cpu.sh), so that the linearity runs, the longest, end with the rest.
 
 You need ngspice 45 with its XSPICE code models and vlnggen, Verilator, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout, Python 3 with the klayout module (PYTHON_EXE names such a Python), the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) and `signoff`. `make datasheet-plots` installs matplotlib from PyPI into a virtual environment under build/. Sign-off is judged by `signoff`, a tool that this project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. The four drawn blocks each have their own configuration, and the whole oscillator with the model, the logic and the flow has signoff/pewcap.toml. signoff/pending lists what is not met, with its reason, and CI prints it. Its rows without a colon are results of runs outside CI.
 
