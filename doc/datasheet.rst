@@ -108,7 +108,7 @@ Electrical characteristics
      - yes
      - yes
      - extracted, CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored)
-   * - Nonlinearity, 11 points from 2 to 12 pF, read settled
+   * - Nonlinearity, 11 points from 2 to 12 pF, read settled (the ff row has no CI figure and is listed in signoff/pending)
      - code 32
      - at most 0.25 % of span
      - 0.219 %

@@ -447,3 +447,6 @@ The hysteresis window's spread reaches the limit at ss
 The same CI run read the window at ss, -20 C, 1.08 V as 147.5 mV in mismatch sample 21, against the 150 mV limit, in both pewcap.toml and comparator.toml. Over the 30 samples the window reads 179.9 mV with a standard deviation of 11.9 mV at ss, 198.9 and 12.5 mV at tt, and 206.7 and 11.8 mV at ff, so the limit lies 2.5 deviations below the mean at ss. The 30 draws of the runs before read 168.25 mV at least at ss. Those were other draws: the hysteresis bench then also instantiated the seven driver cells, whose devices took their mismatch draws before the comparator's, and with the unused cells gone every sample draws anew. The new draws stay in, and the rows and the fault equal_loads, which signoff counts only where the row passes without it, are in signoff/pending. The window at ss needs either a higher mean, with less than 11 mV to spare at ss and 85 C, 1.32 V (249.0 mV over 30 samples against 260 mV), or a smaller spread, which takes a larger latch and its delay with it; neither has been tried yet.
 
 The clean-clone CI run on 635b38b, with every change above and the 1 kOhm and 10 fF driver feed, took 1648 s (27.5 minutes) on 8 cores: the block configurations ended after 262 s and pewcap.toml after 1634 s. Both faults of pewcap.toml were counted, swapped_select on model_open_path, and comparator.toml ended in SIGNOFF OPEN with its hysteresis row and its fault in signoff/pending. pewcap.toml failed on the two stopped runs named in "The driver feed stopped the model's oscillator at ff".
+
+The inputs were then tied to their sources again, and the ff linearity rows were listed in signoff/pending with that run's stop. The clean-clone CI run on afca7a5 took 1748 s (29.1 minutes) on 8 cores and passed: the block configurations ended after 287 s, buffer, mirrors and steering in SIGNOFF PASS and comparator in SIGNOFF OPEN, and pewcap.toml after 1730 s in SIGNOFF OPEN, with its rows in 1677 s and both faults counted in 53 s. Its failures were the stopped linearity run at ff (28.95 us, as on 5047ea5), the hysteresis sample at ss and the hot-code row, all three on the pending list. The three runs took 27.0, 27.5 and 29.1 minutes for the same work, so the machine's speed moves the wall time by a few minutes and the margin to 30 minutes is small.
+

@@ -23,12 +23,12 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
-"CI run" is the clean-clone run of .ci/run on revision 5047ea5, which took 1621 s (27.0 minutes) on 8 cores with an empty HOME: the block configurations ended after 259 s and pewcap.toml after 1606 s. It ended in SIGNOFF FAIL for pewcap.toml and comparator.toml: the linearity bench stopped at ff with "Timestep too small" at 28.95 us, one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss against the 150 mV limit, and signoff did not count the fault swapped_select, whose model run had stopped without a figure. doc/notes.rst ("CI inside 30 minutes" and the two notes after it) has the causes and what was changed after that run; the hysteresis miss stays in signoff/pending.
+"CI run" is the clean-clone run of .ci/run on revision 5047ea5, which took 1621 s (27.0 minutes) on 8 cores with an empty HOME: the block configurations ended after 259 s and pewcap.toml after 1606 s. It ended in SIGNOFF FAIL for pewcap.toml and comparator.toml: the linearity bench stopped at ff with "Timestep too small" at 28.95 us, one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss against the 150 mV limit, and signoff did not count the fault swapped_select, whose model run had stopped without a figure. doc/notes.rst ("CI inside 30 minutes" and the two notes after it) has the causes and what was changed after that run; the hysteresis miss stays in signoff/pending. The run on 635b38b, with the driver inputs fed through 1 kOhm and 10 fF again, took 1648 s (27.5 minutes), counted both faults of pewcap.toml, and stopped the linearity run at ss and a calibration sample instead; the inputs are tied to their sources again, and the ff linearity rows stand in signoff/pending until a feed carries every run. The run on afca7a5, the tree with those items in signoff/pending, took 1748 s (29.1 minutes) and passed: buffer, mirrors and steering ended in SIGNOFF PASS, and comparator and pewcap in SIGNOFF OPEN, every failure on the pending list, both faults of pewcap.toml counted. The figures in the table below are those of the run on 5047ea5 unless a row says otherwise; the benches that make them are the same in the later runs, apart from the driver feed named there.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Period rises at every step, 2 to 12 pF (function) | 1 = yes | 1 | 1 | 1 | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
-| Nonlinearity, 11 points, code 32, read settled | at most 0.25 % of span | 0.219 % | 0.232 % | 0.228 % | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
+| Period rises at every step, 2 to 12 pF (function; ff in signoff/pending) | 1 = yes | 1 | 1 | 1 | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
+| Nonlinearity, 11 points, code 32, read settled (ff in signoff/pending) | at most 0.25 % of span | 0.219 % | 0.232 % | 0.228 % | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
 | Nonlinearity at the hot-calibrated code 49, read settled (own row; missed, in signoff/pending) | at most 0.25 % of span | | 0.262 % | | CI run |
 | Largest difference between the two periods read after each plate step (settling and time-step jitter) | | 0.023 % | 0.019 % | 0.007 % | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
 | Least voltage across the charge source / discharge sink | | 542 / 280 mV | 377 / 292 mV | 708 / 271 mV | CI run (ff: signoff sim linearity after the CI run, with the driver feed of 1 kOhm and 10 fF restored) |
