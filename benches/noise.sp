@@ -93,27 +93,73 @@ while index < length(frequency) - 1
 end
 set sink_variance = "$&variance"
 
-* Integrate the comparator input noise from 10 kHz to 100 MHz
-noise v(xcomparator.left,xcomparator.right) vnode dec 20 10k 100meg
+* Weight the comparator's input noise by every trip of the window
+* A threshold error e at a trip moves the node's turning point by e, so it
+* moves every later edge: by +2e/slope at an upper trip and by -2e/slope at a
+* lower one, the node's slope being I/Ctot both ways. The window's first and
+* last edge move only by their own e/slope. Its time error is therefore
+* sum w_j e(t_j) / slope over 33 trips half a period apart, with weights
+* 1, -2, 2, ..., -2, 1, and its variance is the input noise density times
+* |sum w_j exp(-j 2 pi f t_j)|^2. The weights sum to zero, so noise much
+* slower than a period cancels, and white noise counts 126 times e^2.
+* The weight repeats every 1/(half period), about 2 MHz, with a mean of 126,
+* so it is sampled finely up to 10 MHz, ten points across its narrowest
+* feature, and replaced by its mean from 10 to 100 MHz, where the density
+* changes little across one repeat.
+let half_period = $span / 32
+let points = floor(10e6 * 330 * half_period) + 1
+set half_period = "$&half_period"
+set points = "$&points"
+noise v(xcomparator.left,xcomparator.right) vnode lin $points 10k 10meg
 setplot previous
+let angle = 2 * pi * frequency * $half_period
+let cosine_sum = 1 + cos(32 * angle)
+let sine_sum = sin(32 * angle)
+let sign = -2
+let trip = 1
+while trip < 32
+  let cosine_sum = cosine_sum + sign * cos(trip * angle)
+  let sine_sum = sine_sum + sign * sin(trip * angle)
+  let sign = -sign
+  let trip = trip + 1
+end
 let density = inoise_spectrum^2
+let weighted = density * (cosine_sum^2 + sine_sum^2)
 let variance = 0
+let plain = 0
 let index = 0
 while index < length(frequency) - 1
-  let variance = variance + 0.5 * (frequency[index + 1] - frequency[index]) * (density[index] + density[index + 1])
+  let width = 0.5 * (frequency[index + 1] - frequency[index])
+  let variance = variance + width * (weighted[index] + weighted[index + 1])
+  let plain = plain + width * (density[index] + density[index + 1])
+  let index = index + 1
+end
+set low_variance = "$&variance"
+set low_plain = "$&plain"
+noise v(xcomparator.left,xcomparator.right) vnode dec 20 10meg 100meg
+setplot previous
+let density = inoise_spectrum^2
+let variance = $low_variance
+let plain = $low_plain
+let index = 0
+while index < length(frequency) - 1
+  let width = 0.5 * (frequency[index + 1] - frequency[index])
+  let variance = variance + 126 * width * (density[index] + density[index + 1])
+  let plain = plain + width * (density[index] + density[index + 1])
   let index = index + 1
 end
 set comparator_variance = "$&variance"
+set comparator_plain = "$&plain"
 
 * Turn both into capacitance
-* The period moves by half the relative error of each current. Comparator
-* noise moves the first and last crossing of the 16 periods, at a slope I/Ctot.
+* The period moves by half the relative error of each current, and the
+* comparator's weighted error moves the window's length at a slope I/Ctot.
 let relative_current = 0.5 * sqrt($source_variance + $sink_variance) / $current
-let crossing_time = sqrt(2 * $comparator_variance) * $ctotal / $current
+let window_time = sqrt($comparator_variance) * $ctotal / $current
 let current_noise_ff = $ctotal * relative_current * 1e15
-let comparator_noise_ff = $ctotal * crossing_time / $span * 1e15
+let comparator_noise_ff = $ctotal * window_time / $span * 1e15
 let cap_noise_ff = sqrt(current_noise_ff^2 + comparator_noise_ff^2)
-let comparator_noise_uv = sqrt($comparator_variance) * 1e6
+let comparator_noise_uv = sqrt($comparator_plain) * 1e6
 print comparator_noise_uv current_noise_ff comparator_noise_ff cap_noise_ff
 .endc
 .end

@@ -223,10 +223,10 @@ Electrical characteristics
    * - Capacitance noise at 12 pF over 16 periods (estimate)
      -
      - at most 5 fF rms (stretch)
-     - 2.34 fF
-     - 2.44 fF
-     - 2.25 fF
-     - extracted, estimate from .noise, CI run
+     - 5.71 fF (missed)
+     - 5.55 fF (missed)
+     - 5.95 fF (missed)
+     - extracted, estimate from .noise, signoff sim noise
    * - Failed checks of the logic testbench (103 checks)
      -
      - 0
@@ -256,7 +256,7 @@ Electrical characteristics
      -
      - OpenROAD flow, signoff sim flow
 
-The noise figure is an estimate from .noise on the linearised oscillator: ngspice has no periodic noise analysis and its devices are silent in a transient, so the clocked circuit's noise cannot be simulated directly.
+The noise figure is an estimate from .noise on the linearised oscillator: ngspice has no periodic noise analysis and its devices are silent in a transient, so the clocked circuit's noise cannot be simulated directly. It weights the mirror current noise over 16 periods at 12 pF. A threshold error at one trip moves the node's turning point and so every later edge, so it counts the comparator's input noise, 10 kHz to 100 MHz, at each of the 33 trips of the window, with the alternating signs under which noise much slower than a period cancels. The comparator gives 5.26, 5.03 and 5.55 fF of the totals at tt, ss and ff, and the currents 2.23, 2.34 and 2.13 fF, so the stretch target is missed at every corner, and signoff/pending lists it.
 
 Settling after power-up
 -----------------------

@@ -43,7 +43,7 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 187.0 to 249.0 / 188.0 to 248.0 mV | | CI run |
 | Tail's margin above its saturation voltage at the upper trip, 30 samples | | 192.3 to 202.8 mV | 54.8 to 66.6 mV (47.4 to 61.4 mV at ss, 85 C, 1.08 V) | 336.8 to 346.9 mV | CI run |
 | Supply power at code 32, logic excluded | at most 150 uW | 107.0 uW | | | CI run |
-| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 2.34 fF | 2.44 fF | 2.25 fF | CI run |
+| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 5.71 fF (missed) | 5.55 fF (missed) | 5.95 fF (missed) | signoff sim noise |
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.4 / 2.39 MHz | CI run |
 | Reference period at code 32 against supply, 1.08 to 1.32 V, read settled (in signoff/pending) | | -12.8 ns/V | -7.5 ns/V | -9.3 ns/V | signoff sim supply |
 | Comparator delay to chg_b, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.42 / 3.90 ns | 4.67 / 2.60 ns | 5.22 / 4.81 ns | signoff sim model (its delay deck) |
@@ -58,7 +58,7 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Skew of chg and chg_b | at most 50 ps | 11.9 ps | 13.3 ps | 9.4 ps | CI run, block sign-off buffer |
 | Drop across the on discharge switch at 7.4 uA | at most 40 mV | 2.74 mV | 3.36 mV | 2.77 mV | CI run, block sign-off steering |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It weights the mirror current noise over 16 periods at 12 pF and adds the comparator's input noise.
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It weights the mirror current noise over 16 periods at 12 pF and counts the comparator's input noise at every trip of the window, since each trip's threshold error moves all later edges. The stretch target of 5 fF is missed at every corner, mostly through the comparator's share of 5.0 to 5.6 fF.
 
 The drawn blocks, from `make layout` (the pictures are written by `make plots`):
 
