@@ -3,6 +3,13 @@ Pewcap oscillator period at code 32, on the reference and then the 12 pF sensor
 .param vdd=1.2 ibias=5u vthr=0.4 rsensor=1k cpin=2p csensor=12p
 .include $ROOT/benches/fixture.spice
 .option method=gear reltol=1e-4 trtol=1
+* A 1e12 Ohm shunt on every node: 1 pA at 1 V, against 6 uA into the node
+* and an open selector path of at least 0.6 GOhm. Without it the time step
+* collapsed at an upper trip at tt and 85 C ("trouble with node
+* xdrive5.net1", inside the driver of a static code line). With it the
+* deck finishes at the three corners and at tt, -20 and 85 C; it is not
+* shown to remove a cause (doc/notes.rst).
+.option rshunt=1e12
 
 * Power up over 1 us, as in the linearity bench
 vdd vdd 0 pwl 0 0 1u {vdd}
