@@ -142,9 +142,18 @@ def run_pool(task, jobs, what):
 
 
 def revision():
-    done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=12"],
+    """The commit that the records come from, marked dirty where a tracked file
+    differs from it. The records are left out of that test, since each record
+    written makes the tree differ for the next."""
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"],
                           capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "outside git"
+    if head.returncode != 0 or not head.stdout.strip():
+        return "outside git"
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no",
+                              "--", ".", ":(exclude)doc/records"], capture_output=True, text=True)
+    if changed.returncode != 0:
+        raise RecordError(f"git status failed: {changed.stderr.strip()}")
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def command_line():
