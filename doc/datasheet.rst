@@ -125,9 +125,9 @@ Electrical characteristics
    * - Nonlinearity, 101 points from 2 to 12 pF
      - code 32
      - record (see Curves)
-     - 0.310 %
-     - 0.312 %
-     - 0.366 %
+     - 0.300 %
+     - 0.288 %
+     - 0.303 %
      - model, make records
    * - Reference period before calibration (spread)
      - code 32
@@ -209,17 +209,17 @@ Electrical characteristics
    * - Model against transistors, reference
      - code 32
      - at most 1 %
-     - 0.050 % (360.41 against 360.23 ns)
-     - 0.555 % (362.20 against 360.20 ns)
-     - 0.017 % (338.14 against 338.09 ns)
-     - model against extracted, CI run
+     - 0.060 % (360.41 against 360.20 ns)
+     - 0.566 % (362.20 against 360.16 ns)
+     - 0.021 % (338.14 against 338.07 ns)
+     - model against extracted, signoff sim model
    * - Model against transistors, 12 pF sensor
      - code 32
      - at most 1 %
-     - 0.000 % (912.22 against 912.22 ns)
-     - 0.080 % (829.16 against 828.50 ns)
-     - 0.009 % (942.65 against 942.56 ns)
-     - model against extracted, CI run
+     - 0.004 % (912.22 against 912.19 ns)
+     - 0.071 % (829.16 against 828.57 ns)
+     - 0.017 % (942.65 against 942.48 ns)
+     - model against extracted, signoff sim model
    * - Capacitance noise at 12 pF over 16 periods (estimate)
      -
      - at most 5 fF rms (stretch)
@@ -268,7 +268,7 @@ The comparator's input pair has its n-well tied to icomp rather than to its sour
 Temperature drift
 -----------------
 
-Calibration runs once, at start-up, and the comparator's window follows temperature while the bias current is fixed, so the raw period drifts. The record below holds the code that calibration chooses at 27 C (code 24 on the model) and takes the model's parameters from the model bench at tt at -20, 27 and 85 C (make model-runs and make records, doc/records/temperature.csv).
+Calibration runs once, at start-up, and the comparator's window follows temperature while the bias current is fixed, so the raw period drifts. The record below holds the code that calibration chooses at 27 C on the model, code 23, at every temperature. The model's parameters come from the model bench on the extracted core at tt at -20, 27 and 85 C (make model-runs and make records, doc/records/temperature.csv; model).
 
 .. list-table::
    :header-rows: 1
@@ -279,21 +279,48 @@ Calibration runs once, at start-up, and the comparator's window follows temperat
      - 12 pF sensor period
      - Ratio, 4 sensor / reference
    * - -20 C
-     - 370.14 ns
-     - 938.10 ns
-     - 10.1377
+     - 362.47 ns
+     - 919.74 ns
+     - 10.1496
    * - 27 C
-     - 402.98 ns
-     - 1025.07 ns
-     - 10.1750
+     - 399.27 ns
+     - 1017.24 ns
+     - 10.1911
    * - 85 C
-     - 427.98 ns
-     - 1089.76 ns
-     - 10.1852
+     - 437.31 ns
+     - 1117.90 ns
+     - 10.2253
 
-From -20 to 85 C the raw 12 pF period moves by 14.8 % of its 27 C value (1409 ppm/K), and the ratio of the sensor count to the reference count moves by 0.47 % (45 ppm/K). You should therefore always form the ratio of sensor_count to reference_count, which the measurement logic presents together.
+From -20 to 85 C the raw 12 pF period moves by 19.5 % of its 27 C value (1855 ppm/K), and the ratio of the sensor count to the reference count moves by 0.74 % (71 ppm/K). You should therefore always form the ratio of sensor_count to reference_count, which the measurement logic presents together.
 
-The same model bench simulates the transistor oscillator at code 32 at each temperature (signoff sim of the model bench with --at temp, extracted). The reference period reads 338.10, 368.23 and 391.13 ns at -20, 27 and 85 C, and the 12 pF period 930.88 ns at 27 C and 989.84 ns at 85 C, where the model reads 368.18 and 390.99 ns at the reference and 931.15 and 989.96 ns at 12 pF. At -20 C the transistor run with the 12 pF sensor stopped with "Timestep too small" at 7.34 us, so there is no transistor figure at 12 pF there, which stands in signoff/pending. The model with the -20 C parameters, run at code 32 by model/model_tb.sv, reads 338.26 ns at the reference against 338.10 ns on the transistors, and 852.01 ns at 12 pF.
+The same model bench simulates the transistor oscillator at code 32 at each temperature (signoff sim of the model bench with --at temp, make model-runs, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Temperature
+     - Reference, transistors
+     - Reference, model
+     - 12 pF, transistors
+     - 12 pF, model
+   * - -20 C
+     - 327.19 ns
+     - 327.28 ns
+     - 824.68 ns
+     - 824.55 ns
+   * - 27 C
+     - 360.20 ns
+     - 360.41 ns
+     - 912.19 ns
+     - 912.22 ns
+   * - 85 C
+     - 394.44 ns
+     - 394.65 ns
+     - 1002.54 ns
+     - 1002.65 ns
+
+At code 32 the ratio moves by 0.84 % from -20 to 85 C on the transistors and on the model alike.
 
 .. image:: plots/temperature.png
 
@@ -307,19 +334,19 @@ The discharge switch's park level does not follow vdd. Read settled, the referen
 Curves
 ------
 
-The period against sensor capacitance comes from the model at code 32 over 101 points (make records, doc/records/linearity.csv). The lower panel gives the deviation from the least-squares line in % of span. On the model the nonlinearity over 101 points reads 0.310, 0.312 and 0.366 % of span at tt, ss and ff, above the 0.25 % limit, and over the 11 points of the specification 0.269, 0.270 and 0.317 %, where the extracted transistors read 0.110, 0.125 and 0.229 % (signoff sim linearity). The model's period is 0.53 % short at 2 pF at tt (295.63 against 297.21 ns) and within 0.11 % of the transistors from 3 to 12 pF. A bow of a few tenths of a percent of span is finer than the model resolves, so this record does not measure the circuit's linearity, and the transistor figures stand. The small kink near 6.3 pF lies where the node slope passes 0.7 V/us, a corner of the model's piecewise-linear delay table.
+The period against sensor capacitance comes from the model at code 32 over 101 points (make records, doc/records/linearity.csv). The lower panel gives the deviation from the least-squares line in % of span. On the model the nonlinearity over 101 points reads 0.300, 0.288 and 0.303 % of span at tt, ss and ff, above the 0.25 % limit, and over the 11 points of the specification 0.260, 0.249 and 0.263 %, where the extracted transistors, read settled, give 0.219, 0.232 and 0.228 % (the electrical table). At tt the model's period is 0.12 % short at 2 pF (289.25 against 289.60 ns) and 0.02 % short at 12 pF (912.22 against 912.36 ns) against the settled transistor points (signoff sim linearity at tt, extracted core). A bow of a few tenths of a percent of span is finer than the model resolves, so this record does not measure the circuit's linearity, and the transistor figures stand. The small kink near 6.3 pF lies where the node slope passes 0.7 V/us, a corner of the model's piecewise-linear delay table.
 
 .. image:: plots/linearity.png
 
-The hysteresis loop is the comparator's output against the node voltage, swept up and down in 0.5 mV steps with the comparator loaded by the buffer (extracted comparator, no mismatch, the DC sweeps of benches/delay.sp inside the model bench, doc/records/hysteresis.csv). The window reads 203.0 mV at tt, 183.0 mV at ss and 192.0 mV at ff.
+The hysteresis loop is the comparator's output against the node voltage, swept up and down in 0.5 mV steps with the comparator loaded by the buffer (extracted comparator, no mismatch, the DC sweeps of benches/delay.sp inside the model bench, doc/records/hysteresis.csv). The window reads 199.5 mV at tt, 180.0 mV at ss and 208.5 mV at ff.
 
 .. image:: plots/hysteresis.png
 
-The calibration trace shows the trim code and the reference period during one start-up calibration at tt (model with the logic, make records, doc/records/calibration_trace.csv). The model already oscillates when reset is released, so the bias start-up is not in it. It ends at code 24 and 402.98 ns after 16.57 us. On the extracted transistors with the logic the same calibration ends at code 24 and 402.4 ns after 17.18 us (signoff sim calibration).
+The calibration trace shows the trim code and the reference period during one start-up calibration at tt (model with the logic, make records, doc/records/calibration_trace.csv). The model already oscillates when reset is released, so the bias start-up is not in it. It ends at code 23 and 399.27 ns after 16.62 us. On the extracted transistors with the logic the same calibration ends at code 23 and 399.1 ns after 16.57 us (the electrical table).
 
 .. image:: plots/calibration.png
 
-Across the capture range the model calibrates untrimmed periods of 260 to 540 ns to within 1.7 % of 400 ns at tt, ss and ff (doc/records/calibration.csv). An untrimmed period of 230 ns ends at code 0 near 350 ns and one of 600 ns at code 63 near 450 ns, and both raise cal_range. At tt, ss and ff the calibration takes 14.4 to 21.4 us from reset release on the model, which leaves out the bias start-up.
+Across the capture range the model calibrates untrimmed periods of 260 to 540 ns to within 1.5 % of 400 ns at tt, ss and ff (doc/records/calibration.csv). At ff an untrimmed 540 ns ends at code 63 and 405.71 ns, inside the limit, and still raises cal_range; at tt and ss it does not. An untrimmed period of 230 ns ends at code 0 near 350 ns and one of 600 ns at code 63 near 450 ns, and both raise cal_range. At tt, ss and ff the calibration takes 14.4 to 21.3 us from reset release on the model, which leaves out the bias start-up.
 
 Layout
 ------

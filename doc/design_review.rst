@@ -38,11 +38,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - The linearity budget used the typical span. The smallest span is at ss, -20 C (663 ns, so 1.66 ns allowed), and the series-resistance term alone takes 0.75 ns.
      - minor
      - The budget is set at ss, -20 C. The comparator's regeneration time constant stays under 0.3 ns, and Cint must stay near 0.3 pF after extraction.
-     - The nonlinearity row at ss, -20 C, now judged on the extracted core: 0.125 % of span over 572.1 ns (signoff sim linearity, and the CI run of `signoff run`). Cint itself was not measured after extraction. The period at code 32 at tt, which it enters, reads 374.4 ns on the extracted core against 367.5 ns on the schematic (power bench: signoff sim power, and the schematic figure in doc/notes.rst).
+     - The nonlinearity row at ss, -20 C, now judged on the extracted core and read settled: 0.232 % of span (the clean-clone CI run of `signoff run`). Cint itself was not measured after extraction. The period at code 32 at tt, which it enters, reads 374.4 ns on the extracted core against 367.5 ns on the schematic (power bench: signoff sim power, and the schematic figure in doc/notes.rst).
    * - Start-up calibration leaves a temperature drift of about 0.3 %/K, because the window follows temperature while the bench current is fixed.
      - serious for the product
      - The drift is stated in the plan, the measurement logic reports four reference periods beside each 16-period sensor count so that the host can form the ratio, and the datasheet reports the drift of both.
-     - The datasheet's drift record on the model from -20 to 85 C at tt (make records), whose parameters come from the model bench at each temperature, which also simulates the transistor oscillator there. The measurement logic reports reference_count beside sensor_count, and the logic testbench checks both against the model's periods.
+     - The datasheet's drift record on the model from -20 to 85 C at tt (make records), whose parameters come from the model bench at each temperature, which also simulates the transistor oscillator there: at code 32 the ratio moves by 0.84 % on both. The measurement logic reports reference_count beside sensor_count, and the logic testbench checks both against the model's periods.
    * - The quoted periods left out Cint, td and the selector. After calibration the sensor period is about 320 to 1130 ns, so 16 periods reach about 1.9k counts.
      - minor
      - The figures are restated from the full equation, and counters, time-outs and bench stop times use them.
@@ -92,7 +92,7 @@ The schematic that met every transistor row at the three corners was read again 
    * - The series resistance alone uses most of the linearity budget, and extraction slows the comparator.
      - minor, a margin
      - The comparator's delay against input slope is measured on its own (benches/delay.sp: the comparator loaded by the buffer, the node ramped through each threshold at 0.1 to 1.5 V/us, the delays to chg and chg_b from the static threshold). The second cut of the comparator cut its slope-dependent part on the schematic.
-     - The delay bench at the three corners, and the nonlinearity rows on the extracted core: 0.110, 0.125 and 0.229 % of span at tt, ss and ff at code 32, and 0.190 % at ss, -20 C, 1.08 V with code 49 (signoff sim linearity, the last with --at code=49); at ff, 85 C, 1.08 V with code 63 and the cap_cmim at wcs it reads 0.187 % (crossing runs below). The curve is below.
+     - The delay bench at the three corners, and the nonlinearity rows on the extracted core, read settled: 0.219, 0.232 and 0.228 % of span at tt, ss and ff at code 32, and 0.262 % at ss, -20 C, 1.08 V with code 49, which misses and stands in signoff/pending (the clean-clone CI run of `signoff run`; ff from signoff sim linearity, and listed in signoff/pending while its CI run stops). At ff, 85 C, 1.08 V with code 63 and the cap_cmim at wcs it read 0.187 % with the first comparator, before the bench read settled (crossing runs below). The curve is below.
    * - After sense selects the sensor, and after any later change of the selection, the node starts from the voltage left on the newly connected capacitor, so the first periods are wrong. A reset in mid-calibration must also restart cleanly.
      - serious for the product
      - The measurement logic drops the period that a change of selection cuts and one more before it counts, as calibration does after a code change, and ignores an edge that left osc before the change. The calibration restarts from code 32 on any reset.
@@ -157,7 +157,7 @@ The shortest benches were run once at the crossings that the ranges allow, outsi
    * - ff, 85 C, 1.08 V, cap_cmim at wcs
      - Window 190.5 mV (hysteresis). Reference 383.6 ns at code 32 and 93.1 uW (power). Untrimmed 377.6 ns, code 27, 399.18 ns after 17.52 us, sensor 923.6 ns at 12 pF (calibration). With the analog clock source the bench had stopped here with "Timestep too small" at 12.66 us (doc/notes.rst); with the clock generated on the digital side it finishes.
    * - ff, 85 C, 1.08 V, cap_cmim at wcs, code 63
-     - Monotonic, span 427.2 ns, least headroom 447 mV for the charge source and 277 mV for the discharge sink, nonlinearity 0.187 % of span (linearity). This case missed the limit twice before the core was drawn, both on the schematic: 0.253 % with the first comparator, and 0.254 % with the re-centred comparator (a run that was labelled extracted but took the schematic, see doc/notes.rst). On the extracted core it meets the limit. Calibration does not hold code 63 at this corner in any run so far.
+     - Monotonic, span 427.2 ns, least headroom 447 mV for the charge source and 277 mV for the discharge sink, nonlinearity 0.187 % of span (linearity, read before the bias settled, first comparator). This case missed the limit twice before the core was drawn, both on the schematic: 0.253 % with the first comparator, and 0.254 % with the re-centred comparator (a run that was labelled extracted but took the schematic, see doc/notes.rst). On the extracted core it meets the limit. Calibration does not hold code 63 at this corner in any run so far.
    * - ss, 85 C, 1.08 V, cap_cmim at wcs
      - Untrimmed 444.5 ns, code 42, 400.44 ns after 17.95 us, sensor 924.3 ns at 12 pF (calibration). This run sets the code of the nonlinearity_hot_code row, which holds code 49, above what calibration chose here in every run (47 on the first schematic).
 
@@ -188,7 +188,7 @@ With every row of the specification built and the four core blocks drawn, the li
 Linearity budget
 ~~~~~~~~~~~~~~~~
 
-The bow is split with the model (`make budget` on the parameters of the model bench at each corner): the model's 11 points at code 32 as they are, with the delay table held at its 0.7 V/us value, and with the reversal-charge table held as well. What is left then is the ladder of the sensor's series resistance and the selector against the pin and node capacitance. Each term is the largest deviation that it adds at any point, in ns, so the terms do not add up exactly. The model's bow is larger than the transistors' (0.251 against 0.232 % at ss, 0.269 against 0.225 % at ff), so the split is an estimate. The measured bow is the largest deviation of the settled transistor points (signoff sim of the linearity bench, extracted core, code 32).
+The bow is split with the model (`make budget` on the parameters of the model bench at each corner): the model's 11 points at code 32 as they are, with the delay table held at its 0.7 V/us value, and with the reversal-charge table held as well. What is left then is the ladder of the sensor's series resistance and the selector against the pin and node capacitance. Each term is the largest deviation that it adds at any point, in ns, so the terms do not add up exactly. The model's bow is larger than the transistors' (0.249 against 0.232 % at ss, 0.263 against 0.225 % at ff), so the split is an estimate. The measured bow is the largest deviation of the settled transistor points (signoff sim of the linearity bench, extracted core, code 32).
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +198,8 @@ The bow is split with the model (`make budget` on the parameters of the model be
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.32 V
    * - Span, 2 to 12 pF
-     - 562.6 ns
-     - 642.7 ns
+     - 563.2 ns
+     - 643.5 ns
    * - Allowed at 0.25 % / aimed at 0.20 %
      - 1.41 / 1.13 ns
      - 1.61 / 1.29 ns
@@ -207,14 +207,14 @@ The bow is split with the model (`make budget` on the parameters of the model be
      - -0.75 ns
      - -0.76 ns
    * - Charge moved by each reversal, against slope (model)
-     - -0.26 ns
-     - -0.44 ns
+     - -0.25 ns
+     - -0.40 ns
    * - Comparator delay against slope (model)
      - -0.40 ns
      - -0.53 ns
    * - Whole bow (model)
-     - -1.42 ns (0.251 %)
-     - -1.73 ns (0.269 %)
+     - -1.40 ns (0.249 %)
+     - -1.69 ns (0.263 %)
    * - Measured bow, extracted core
      - 1.30 ns (0.232 %)
      - 1.45 ns (0.225 %)

@@ -211,6 +211,13 @@ The transistor oscillator stopped at 12 pF and -20 C
 
 The model bench at tt and -20 C stops in its transistor oscillator with the 12 pF sensor (see "Model benches ran out of memory side by side" above). Its oscillator deck, written by the model bench's own generator with the tt models at -20 C and the extracted netlist of a sign-off calibration run, stopped by hand the same way: "Timestep too small" at 7.3436 us, "trouble with node code5", with the reference run before it (338.096 ns) and with the 12 pF run alone. The driver inputs hold static levels in this deck and it has no logic, so the digital clock of the calibration bench does not bear on it. Three changed copies of the 12 pF run each finished: 10 fF on each driver input 851.765 ns, a 1e12 Ohm shunt on every node 851.613 ns, and a 0.4 ns maximum step 851.839 ns (code 32, extracted core, outside CI). Each of them changes the time-step sequence, and none is shown to remove a cause; the shunt only moved the calibration bench's failures before. The model bench's deck is unchanged, so the drift record still has no transistor check at 12 pF and -20 C, and the row stays in signoff/pending.
 
+The deck has since become one transient from a settled bias, and at -20 C it now finishes without a change (make model-runs): 327.24 ns at the reference and 824.58 ns at 12 pF. The 85 C run then stopped instead, at 3.62 us, at an upper trip: "Timestep too small", "trouble with node xdrive5.net1", the node between the two inverters of the driver that holds trim5 high. Four changed copies of that deck finished (by hand, extracted core): trtol=7, whose two reference averages then differed by 0.27 %; a 1e12 Ohm shunt on every node, 394.45 and 394.44 ns; a 0.9 ns maximum step, 394.43 and 394.46 ns; and a gmin of 1e-15, 394.40 and 394.41 ns. The shunt went into model/oscillator.sp, since it leaves the time-step control and the step as they were; 1 pA at 1 V is far below the node's 6 uA and the open selector path's 0.6 GOhm. With it the deck finishes at tt, ss and ff and at tt, -20 and 85 C, and its periods moved by at most 0.02 %. It is not shown to remove a cause.
+
+The noise estimate counted two trips
+------------------------------------
+
+The noise bench added the comparator's input noise at the first and the last trip of the 16-period window. A threshold error at any trip moves the node's turning point, and so every later edge: by +2e over the node's slope at an upper trip and by -2e at a lower one. The bench now weights the input noise density by the window's response to all 33 trips, |sum of w_j exp(-j 2 pi f t_j)|^2 with weights 1, -2, 2, ..., -2, 1 half a period apart, sampled finely to 10 MHz and by its mean of 126 from 10 to 100 MHz. Noise much slower than a period cancels. On the extracted core the estimate rose from 2.34, 2.44 and 2.25 fF rms to 5.71, 5.55 and 5.95 fF at tt, ss and ff, of which the comparator gives 5.26, 5.03 and 5.55 fF (signoff sim of the noise bench). The 5 fF stretch target is missed at every corner and stands in signoff/pending.
+
 The selector fault stopped the model bench at ff
 ------------------------------------------------
 

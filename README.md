@@ -47,8 +47,8 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.4 / 2.39 MHz | CI run |
 | Reference period at code 32 against supply, 1.08 to 1.32 V, read settled (in signoff/pending) | | -12.8 ns/V | -7.5 ns/V | -9.3 ns/V | signoff sim supply |
 | Comparator delay to chg_b, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.42 / 3.90 ns | 4.67 / 2.60 ns | 5.22 / 4.81 ns | signoff sim model (its delay deck) |
-| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.050 % (360.41 against 360.23 ns) | 0.555 % (362.20 against 360.20 ns) | 0.017 % (338.14 against 338.09 ns) | CI run |
-| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.000 % (912.22 against 912.22 ns) | 0.080 % (829.16 against 828.50 ns) | 0.009 % (942.65 against 942.56 ns) | CI run |
+| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.060 % (360.41 against 360.20 ns) | 0.566 % (362.20 against 360.16 ns) | 0.021 % (338.14 against 338.07 ns) | signoff sim model |
+| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.004 % (912.22 against 912.19 ns) | 0.071 % (829.16 against 828.57 ns) | 0.017 % (942.65 against 942.48 ns) | signoff sim model |
 | Lower resistance of the selector's two open paths at 0.3 and 0.5 V, which the model takes as open (own row) | at least 10 MOhm | 5418 MOhm | 38730 MOhm | 641.7 MOhm | CI run (signoff sim model, the row added after it) |
 | Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
 | Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
