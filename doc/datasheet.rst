@@ -9,7 +9,7 @@ The period follows the ladder of the node (Cint), the selector's resistance Ron,
 
 where dV is the window, I the current, Cb the capacitance behind the selector and td the time from a threshold crossing to the reversal of the current. The real-number model in model/pewcap_model.sv integrates this ladder step by step rather than using the closed form.
 
-"CI run" is the clean-clone run of .ci/run on revision 5047ea5 (27.0 minutes), in which the linearity bench gave no figure at ff ("Timestep too small" at 28.95 us) and one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss; doc/notes.rst has the causes. Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
+"CI run" is the clean-clone run of .ci/run on revision 5047ea5 (27.0 minutes), in which the linearity bench gave no figure at ff ("Timestep too small" at 28.95 us) and one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss; doc/notes.rst has the causes. The clean-clone run on da2bba8 (24.6 minutes) gave the noise and model rows below, after their benches changed, and read every other row of pewcap.toml as the run on 5047ea5 did. Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted by `signoff` with device and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic with estimated loads.
 
 Pins
 ----
@@ -212,21 +212,21 @@ Electrical characteristics
      - 0.060 % (360.41 against 360.20 ns)
      - 0.566 % (362.20 against 360.16 ns)
      - 0.021 % (338.14 against 338.07 ns)
-     - model against extracted, signoff sim model
+     - model against extracted, CI run on da2bba8
    * - Model against transistors, 12 pF sensor
      - code 32
      - at most 1 %
      - 0.004 % (912.22 against 912.19 ns)
      - 0.071 % (829.16 against 828.57 ns)
      - 0.017 % (942.65 against 942.48 ns)
-     - model against extracted, signoff sim model
+     - model against extracted, CI run on da2bba8
    * - Capacitance noise at 12 pF over 16 periods (estimate)
      -
      - at most 5 fF rms (stretch)
      - 5.71 fF (missed)
      - 5.55 fF (missed)
      - 5.95 fF (missed)
-     - extracted, estimate from .noise, signoff sim noise
+     - extracted, estimate from .noise, CI run on da2bba8
    * - Failed checks of the logic testbench (103 checks)
      -
      - 0

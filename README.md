@@ -23,7 +23,7 @@ Pewcap is the capacitive-sensor front end of an IHP SG13G2 humidity and pressure
 
 Unless a row says otherwise, every figure below comes from the core with its four drawn blocks (comparator, buffer, steering switches, mirrors) extracted from their layouts by `signoff`, with device sizes, junction areas and wiring capacitance but no wire resistance. The selector, the reference capacitor and the wires between the blocks are still schematic, with estimated loads. The run that made each figure is named beside it: "signoff sim" is `signoff sim signoff/pewcap.toml BENCH` at the three corners, which adds the mismatch samples of the bench's rows, and "block sign-off" is `signoff run signoff/BLOCK.toml`, which simulates the one extracted block in a schematic fixture. CI reruns every row with `signoff run`. The runs at the crossings of the ranges are in doc/design_review.rst. The corners are tt at 1.2 V and 27 C, ss at 1.08 V and -20 C with the passives at wcs, and ff at 1.32 V and 85 C with the passives at bcs.
 
-"CI run" is the clean-clone run of .ci/run on revision 5047ea5, which took 1621 s (27.0 minutes) on 8 cores with an empty HOME: the block configurations ended after 259 s and pewcap.toml after 1606 s. It ended in SIGNOFF FAIL for pewcap.toml and comparator.toml: the linearity bench stopped at ff with "Timestep too small" at 28.95 us, one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss against the 150 mV limit, and signoff did not count the fault swapped_select, whose model run had stopped without a figure. doc/notes.rst ("CI inside 30 minutes" and the two notes after it) has the causes and what was changed after that run; the hysteresis miss stays in signoff/pending. The run on 635b38b, with the driver inputs fed through 1 kOhm and 10 fF again, took 1648 s (27.5 minutes), counted both faults of pewcap.toml, and stopped the linearity run at ss and a calibration sample instead; the inputs are tied to their sources again, and the ff linearity rows stand in signoff/pending until a feed carries every run. The run on afca7a5, the tree with those items in signoff/pending, took 1748 s (29.1 minutes) and passed: buffer, mirrors and steering ended in SIGNOFF PASS, and comparator and pewcap in SIGNOFF OPEN, every failure on the pending list, both faults of pewcap.toml counted. The figures in the table below are those of the run on 5047ea5 unless a row says otherwise; the benches that make them are the same in the later runs, apart from the driver feed named there.
+"CI run" is the clean-clone run of .ci/run on revision 5047ea5, which took 1621 s (27.0 minutes) on 8 cores with an empty HOME: the block configurations ended after 259 s and pewcap.toml after 1606 s. It ended in SIGNOFF FAIL for pewcap.toml and comparator.toml: the linearity bench stopped at ff with "Timestep too small" at 28.95 us, one of 30 mismatch samples of the hysteresis bench read 147.5 mV at ss against the 150 mV limit, and signoff did not count the fault swapped_select, whose model run had stopped without a figure. doc/notes.rst ("CI inside 30 minutes" and the two notes after it) has the causes and what was changed after that run; the hysteresis miss stays in signoff/pending. The run on 635b38b, with the driver inputs fed through 1 kOhm and 10 fF again, took 1648 s (27.5 minutes), counted both faults of pewcap.toml, and stopped the linearity run at ss and a calibration sample instead; the inputs are tied to their sources again, and the ff linearity rows stand in signoff/pending until a feed carries every run. The run on afca7a5, the tree with those items in signoff/pending, took 1748 s (29.1 minutes) and passed: buffer, mirrors and steering ended in SIGNOFF PASS, and comparator and pewcap in SIGNOFF OPEN, every failure on the pending list, both faults of pewcap.toml counted. The figures in the table below are those of the run on 5047ea5 unless a row says otherwise; the benches that make them are the same in the later runs, apart from the driver feed named there. The run on da2bba8 took 1474 s (24.6 minutes) and passed with the same verdicts. The noise estimate and the model bench's transistor oscillator had changed before it (the estimate counts every trip, and the oscillator deck has a 1e12 Ohm shunt on every node), so the noise and model rows give its figures; each other row of pewcap.toml in the table read the same in it as in the run on 5047ea5.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -43,12 +43,12 @@ Unless a row says otherwise, every figure below comes from the core with its fou
 | Window at ss and 85 C, 1.08 V / 1.32 V, 30 samples (own row) | 150 to 260 mV | | 187.0 to 249.0 / 188.0 to 248.0 mV | | CI run |
 | Tail's margin above its saturation voltage at the upper trip, 30 samples | | 192.3 to 202.8 mV | 54.8 to 66.6 mV (47.4 to 61.4 mV at ss, 85 C, 1.08 V) | 336.8 to 346.9 mV | CI run |
 | Supply power at code 32, logic excluded | at most 150 uW | 107.0 uW | | | CI run |
-| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 5.71 fF (missed) | 5.55 fF (missed) | 5.95 fF (missed) | signoff sim noise |
+| Capacitance noise at 12 pF over 16 periods (estimate) | at most 5 fF rms (stretch) | 5.71 fF (missed) | 5.55 fF (missed) | 5.95 fF (missed) | CI run on da2bba8 |
 | Phase margin of the sink replica loop / unity-gain frequency | at least 60 degrees | 70.5 / 2.78 MHz | 68.8 / 3.14 MHz | 71.4 / 2.39 MHz | CI run |
 | Reference period at code 32 against supply, 1.08 to 1.32 V, read settled (in signoff/pending) | | -12.8 ns/V | -7.5 ns/V | -9.3 ns/V | signoff sim supply |
 | Comparator delay to chg_b, 0.1 V/us less 1.5 V/us, rising / falling node | | 5.42 / 3.90 ns | 4.67 / 2.60 ns | 5.22 / 4.81 ns | signoff sim model (its delay deck) |
-| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.060 % (360.41 against 360.20 ns) | 0.566 % (362.20 against 360.16 ns) | 0.021 % (338.14 against 338.07 ns) | signoff sim model |
-| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.004 % (912.22 against 912.19 ns) | 0.071 % (829.16 against 828.57 ns) | 0.017 % (942.65 against 942.48 ns) | signoff sim model |
+| Model period against transistors at code 32, reference (model against extracted) | at most 1 % | 0.060 % (360.41 against 360.20 ns) | 0.566 % (362.20 against 360.16 ns) | 0.021 % (338.14 against 338.07 ns) | CI run on da2bba8 |
+| Model period against transistors at code 32, 12 pF sensor (model against extracted) | at most 1 % | 0.004 % (912.22 against 912.19 ns) | 0.071 % (829.16 against 828.57 ns) | 0.017 % (942.65 against 942.48 ns) | CI run on da2bba8 |
 | Lower resistance of the selector's two open paths at 0.3 and 0.5 V, which the model takes as open (own row) | at least 10 MOhm | 5418 MOhm | 38730 MOhm | 641.7 MOhm | CI run (signoff sim model, the row added after it) |
 | Failed checks of the logic testbench with the model, of 103 / outputs unknown after reset (no corner) | 0 / 0 | 0 / 0 | | | signoff sim logic |
 | Worst setup / hold slack of the logic at 100 MHz, slow and fast corners with a 5 % derate / route violations (no corner) | at least 0 ns / 0 | 1.659 / 0.127 ns / 0 | | | signoff sim flow |
