@@ -179,7 +179,11 @@ With every row of the specification built and the four core blocks drawn, the li
    * - The linearity bench read the small capacitances before the bias had settled. The bias settled with a time constant near 0.33 us, the 2 pF period read 0.43 to 0.49 % long, and read settled the nonlinearity failed at ff (0.263 %) and at the hot code (0.272 %).
      - serious
      - The array reference runs at 4.16 uA over 64 units, so every bias line is within 1 uV of its final value 2 us after power-up. The linearity bench settles once and opens one 1 pF plate every four periods, dropping two periods and reading two after each step, and the model bench reads its transistor periods in one settled transient. The comparator was re-sized to cut its delay against slope (doc/notes.rst).
-     - The settling bench (benches/settling.sp), which prints each bias line's distance from its final value at 2 and 3 us. The linearity bench prints the difference between the two periods read at each point (settle_change_pct); the model bench prints settle_reference_pct and settle_12p_pct. The rows nonlinearity and nonlinearity_hot_code on the extracted core: 0.220, 0.232 and 0.225 % at tt, ss and ff, met, and 0.267 % at the hot code, which misses and stays in signoff/pending with three recorded attempts.
+     - The settling bench (benches/settling.sp), which prints each bias line's distance from its final value at 2 and 3 us. The linearity bench prints the difference between the two periods read at each point (settle_change_pct); the model bench prints settle_reference_pct and settle_12p_pct. The rows nonlinearity and nonlinearity_hot_code on the extracted core: 0.219 and 0.232 % at tt and ss in the clean-clone CI run, met; 0.228 % at ff from signoff sim linearity with the earlier driver feed, since the ff run stops in CI and stands in signoff/pending; and 0.262 % at the hot code, which misses and stays in signoff/pending with three recorded attempts.
+   * - The model's 0.53 % error at 2 pF was the unsettled transistor reading, and the model's 11-point bow differs from the settled transistors' by about 0.05 % of span, which its 101-point record then carries.
+     - minor
+     - The records are remade from the model bench's present runs, and the datasheet compares the model with settled transistor periods at 2 and 12 pF. No row compares the model at 2 pF, and its delay and reversal tables still come from the ramp decks, not from the oscillator's own conditions.
+     - make model-runs and make records on a9d779c: at tt the model reads 289.25 ns at 2 pF against 289.60 ns settled (0.12 %; signoff sim linearity at tt, extracted core), and its 11-point bow 0.260 % against 0.219 %. The unbuilt parts stand in signoff/pending (model_2pf).
    * - The comparator tail sat at the edge of saturation at the upper trip at ss, -20 C, 1.08 V (93 mV across it against a saturation voltage of 96 mV), and the period followed the supply by 14.8 ns/V at ss, against 2.9 and 3.6 ns/V at tt and ff, read settled.
      - minor, a margin
      - The input pair's well is tied to icomp, which lowers the pair's threshold and lifts the tail's source.
